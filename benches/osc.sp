@@ -1,0 +1,16 @@
+whirl-clock osc: whole IP after a supply ramp, clock into standard cells
+.include cells/whirl_top.spice
+.include benches/sources.spice
+.include benches/clock_load.spice
+
+xdut vdd 0 vref trim0 trim1 trim2 trim3 clk whirl_top
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(vdd) i(vip)
+tran 1n 6u
+wrdata osc.txt v(clk) v(vdd) i(vip)
+.endc
+.end

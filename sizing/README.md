@@ -1,0 +1,95 @@
+# Sizing tables
+
+The ring is sized from two kinds of table, both written by the scripts in this folder from the kit's models with ngspice 45. The device tables give drain current, gm/ID, threshold, saturation voltage, output conductance and gate capacitance of nfet_01v8 and pfet_01v8 against VGS. The delay table fixes the factor k in T = 2 N k R_L C_N (N = 4) from transients of a four-stage ring built from kit devices, and gives the MIM size for 10.44 MHz.
+
+Both scripts load `sky130A/libs.tech/combined/sky130.lib.spice`, which loads several times faster than the `libs.tech/ngspice` library.
+
+## Device tables
+
+`sweep_mos.py` sweeps a W = 10 um, nf = 1 device at L = 0.15, 0.25, 0.5, 1, 2 and 4 um. VGS runs from 0.2 to 1.8 V in 10 mV steps at VDS = 0.9 V with the bulk tied to the source, and the pfet is swept with negative voltages and tabulated in magnitudes. The junctions are given as 0.29 um of contacted diffusion (ad = as = 2.9 um2, pd = ps = 20.58 um). The tt, ss and ff corners are run at 27 C, and each device and corner gets its own file `tables/mos_<device>_<corner>.csv`.
+
+| column | contents |
+|---|---|
+| L_um | drawn length |
+| vgs_v | gate-source voltage |
+| id_per_w_ua_um | drain current over drawn width |
+| gm_id_per_v | gm / ID |
+| vdsat_v | saturation voltage reported by the model |
+| vth_v | threshold voltage reported by the model |
+| gds_id_per_v | gds / ID |
+| cgg_ff_per_um2 | gate capacitance over drawn W L |
+
+ngspice reports cgg of a BSIM4 device without the overlap terms, so the table's gate capacitance is cgg + cgso + cgdo + cgbo. At L = 0.5 um and VGS = 0.8 V this sum (31.97 fF) agreed with the gate current of an AC run (31.82 fF).
+
+Note that the 0.15 um nfet has a higher threshold than the 0.25 um one (0.726 against 0.665 V at tt), because the models carry a reverse short-channel effect. The ss and ff sections of the combined library move the transistors only.
+
+## Ring delay table
+
+`delay_table.py` builds each stage from two nfet_01v8 (W = 6 um, L = 0.15 um, one instance each), two res_high_po loads (w = 1.41 um) from vdd, one cap_mim_m3_1 from each output to vdd and an nfet_01v8 tail (W = 8 um, L = 2 um). The outputs of the fourth stage are crossed into the first. All devices have junction areas and perimeters.
+
+The load length comes from two simulated lengths a load, because R is linear in l at fixed width. The length is then snapped to the 5 nm grid and simulated again, and the script stops if it misses the wanted R by more than 0.2 %. The snapped lengths land within 0.3 ohm.
+
+The tail gate voltage comes from a DC sweep of a replica half-cell (one pair device with its gate at vdd, its load and a tail). The script picks the voltage at which the replica output sits 0.4 V below vdd, which sets every tail to 0.4 V / R_L as the product's replica loop does. The ring then runs with that voltage on its tails.
+
+Each ring starts at its balanced operating point and is released by a 5 uA, 5 ns current pulse on one node. The transient runs for 2.5 us with a 0.2 ns maximum step. The period is the mean of the last six cycles of the fourth stage's differential output, taken between rising zero crossings, and the script stops if those cycles spread by more than 0.2 %. Rerunning the chosen ring at a 0.05 ns step and reltol = 1e-4 moved its period by 0.003 %.
+
+The node capacitance is estimated at the balanced operating point. It adds to the MIM the gate of the next pair device (cgg and its overlaps), the drain junction and gate-drain overlap of the driving device, and the half of the load's poly-to-substrate capacitance that the model places at the node. Each term is counted once. Wires and the Miller multiplication of the overlaps are not included, and k_node absorbs them.
+
+The MIM side for 10.44 MHz is found from a straight-line fit of period on C_MIM over the 20 kOhm rows. The side is snapped to the grid and simulated, and up to three secant steps follow until the ring lands within 0.1 % of 10.44 MHz. The simulated choice is a row of the table.
+
+| column | contents |
+|---|---|
+| r_load_kohm | simulated load resistance at 27 C |
+| load_length_um | res_high_po length at w = 1.41 um |
+| mim_side_um | MIM side, square |
+| c_mim_ff | MIM capacitance as read from the instance |
+| c_node_ff | estimated total node capacitance |
+| non_mim_pct | share of c_node_ff that is not MIM |
+| tail_ua | tail current set by the replica sweep |
+| swing_mv | peak-to-peak swing of one output |
+| period_ns, freq_mhz | ring period and frequency |
+| k_mim | T / (8 R_L C_MIM) |
+| k_node | T / (8 R_L c_node) |
+
+## Results
+
+The figures below were printed by the run of `delay_table.py` that wrote the committed `tables/ring_delay_tt.csv` (tt, 1.8 V, 27 C). Its first verification transient at 21.765 um already landed within 0.1 %, so no secant step was needed.
+
+| quantity at 20 kOhm | value |
+|---|---|
+| load length (w = 1.41 um) | 85.635 um, 20.0002 kOhm simulated |
+| tail gate voltage | 0.7461 V for 20.00 uA |
+| MIM side for 10.44 MHz | 21.765 um square |
+| C_MIM | 960.5 fF |
+| estimated node capacitance | 977.3 fF |
+| share that is not MIM | 1.72 % (gate 6.47 fF, drain 3.78 fF, poly 6.55 fF) |
+| simulated frequency | 10.4406 MHz (95.78 ns) |
+| k for C_N = C_MIM | 0.623 |
+| k for C_N = node total | 0.6125 |
+| swing of one output | 306 mV peak to peak |
+
+Over the whole grid k_node stays between 0.608 and 0.617. k_mim runs from 0.621 to 0.639 and rises at small MIM sides, where the fixed device and poly capacitance weighs more.
+
+The ring switches hard, so k sits at the low end of the expected 0.61 to 0.785. The node capacitance for 10.44 MHz is therefore near the top of the planned 0.76 to 0.98 pF, and the MIM is 21.77 um square rather than 18 to 21 um. Each output swings about 306 mV and not the full 400 mV, because a node does not settle within a half period (R_L C_N is 19.5 ns against 47.9 ns). The converter and anything that assumes the swing should use the ring figure.
+
+The pair (W = 6 um, L = 0.15 um) at 10 uA a side reads as follows.
+
+| condition | VGS | gm/ID |
+|---|---|---|
+| device table, tt, 1.67 uA/um, VDS = 0.9 V, bulk at source | 0.626 V | 18.9 /V |
+| device table, ss | 0.665 V | 19.3 /V |
+| device table, ff | 0.589 V | 18.7 /V |
+| ring at its balanced point, 9.93 uA a side, source 0.86 V above bulk | 0.744 V | 20.1 /V |
+
+## Rerunning
+
+From the repository root:
+
+```
+python3 sizing/sweep_mos.py
+python3 sizing/delay_table.py
+```
+
+Each script takes `--run-dir DIR` to keep its decks, logs and raw data, and otherwise works in a new temporary folder. `PDK_ROOT` defaults to `/opt/pdk`. Both run at most two ngspice processes at a time, each on one thread. On an 8-core machine shared with other jobs, `sweep_mos.py` took 14 to 22 s and `delay_table.py` 40 to 50 s.
+
+A script exits non-zero with a message naming the deck when ngspice fails, when a printed value or a data file is missing or not finite, or when a ring does not settle. It writes no table in that case.
