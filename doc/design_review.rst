@@ -1,0 +1,72 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. The reviewers saw only the
+specification and the plan, worked concrete cases through it, and reported the faults
+they could show. Each finding below changed the plan, and each is covered by a bench or
+a table that the project runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At the fast corner (res and cap low, 1.8 V, 27 C) the load must reach 1.30 to
+       1.32 times its typical value. A 3.5 % unit reaches only 1.28 at code 0 and leaves
+       the clock 2.3 to 3.2 % fast.
+     - high
+     - Unit of 4 % of R_L(8) on a fixed section of 0.72 R_L(8), so the codes span 1.32
+       to 0.72.
+     - ``trim`` bench at ff (row ``trimmed_error``), printing ``code`` and
+       ``error_pct``. The trim step table gives R_L at every code.
+   * - 2
+     - A linear 4-bit code has steps above 4 % where the slow corner lands. At ss with
+       85 % MIM, code 14 gives +2.2 % and code 13 gives -2.1 %.
+     - high
+     - Unit, fixed section and the typical code-8 frequency placed so each corner lands
+       near a code. The fallback moves bit 3 to a switched MIM section.
+     - ``trim`` bench at all five corners (row ``trimmed_error``). A model sweep of
+       the residual between corners is not built yet and is listed as pending.
+   * - 3
+     - 25 um PMOS switches add 13 to 31 fF per tap. With the MSB segment far from vdd the
+       7 to 8 step becomes 9.3 % and some steps reverse.
+     - high
+     - Switches sized bit by bit, the bit 3 segment next to vdd, and every switch's
+       capacitance in the step table.
+     - Trim step table over all sixteen codes at tt from the whole circuit
+       (``sizing/trim_table.py``).
+   * - 4
+     - At ff, 125 C and 1.98 V a mirror-load amplifier cannot pull its output below the
+       inverter's trip point, so clk stops. At ss and -40 C the duty cycle moves.
+     - high
+     - Symmetric OTA with short PMOS diodes mirrored to a push-pull output, then
+       inverters.
+     - ``osc`` bench at every corner (rows ``duty`` and ``output_swing``). The crossing
+       runs are listed as pending.
+   * - 5
+     - With a long PMOS mirror the op-amp input pair keeps only 0.05 to 0.13 V of VDS at
+       tt and about 0 V at sf, so the first stage loses its gain.
+     - medium
+     - Short PMOS mirror (L = 0.2 um) in weak inversion.
+     - ``loop`` bench at every corner, printing ``pair_vds_v`` and ``dc_gain_db``
+       (row ``loop_phase_margin``).
+   * - 6
+     - The range given for k was 0.7 to 0.9. It runs from 0.61 to 0.785, so a ring sized
+       at 0.75 that lands at 0.65 runs about 15 % fast.
+     - medium
+     - k taken from a four-stage ring transient before the MIM was sized. The ring
+       gave k = 0.61.
+     - Delay table ``sizing/tables/ring_delay_tt.csv`` and the ``osc`` bench at tt
+       (row ``freq_typ``).
+   * - 7
+     - The replica adds a gain of 4 to 6 inside the loop, so an op-amp compensated as a
+       unity-gain buffer has too little phase margin.
+     - medium
+     - Miller capacitor sized for the whole loop gain.
+     - ``loop`` bench at codes 0, 8 and 15 at every corner (row
+       ``loop_phase_margin``).
