@@ -1,0 +1,2 @@
+* stand-in clock load
+cload clk 0 20f

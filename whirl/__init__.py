@@ -1,0 +1,1 @@
+"""Measurement code and the trim search of whirl-clock."""

@@ -1,0 +1,76 @@
+"""Search for the load-trim code that brings the clock nearest its target."""
+
+import math
+from dataclasses import dataclass, field
+
+TARGET_MHZ = 10.44
+NOMINAL_CODE = 8
+CODES = range(16)
+MAXIMUM_RUNS = 7
+
+
+class TrimError(ValueError):
+    pass
+
+
+@dataclass
+class TrimResult:
+    code: int
+    freq_mhz: float
+    error_pct: float
+    untrimmed_pct: float
+    runs: int
+    tried: dict = field(default_factory=dict)
+
+
+def signed_error_pct(freq_mhz, target=TARGET_MHZ):
+    return (freq_mhz - target) / target * 100
+
+
+def best_code(tried, target=TARGET_MHZ):
+    """The tried code nearest the target, and on a tie the one nearer the nominal code."""
+    if not tried:
+        raise TrimError("no code has been tried")
+    return min(tried, key=lambda code: (abs(tried[code] - target) / target, abs(code - NOMINAL_CODE), code))
+
+
+def search(frequency_of, target=TARGET_MHZ):
+    """Bisect the code from the nominal one, then try the untried neighbours of the best code.
+
+    frequency_of(code) returns the clock frequency in MHz, which rises with the code.
+    """
+    tried = {}
+
+    def run(code):
+        freq = float(frequency_of(code))
+        if not math.isfinite(freq) or freq <= 0:
+            raise TrimError(f"code {code} gave a frequency of {freq} MHz")
+        tried[code] = freq
+
+    # Bisection over the four bits
+    code, step = NOMINAL_CODE, NOMINAL_CODE // 2
+    while True:
+        run(code)
+        if step == 0:
+            break
+        code += step if tried[code] < target else -step
+        step //= 2
+
+    # Neighbours of the best code
+    while len(tried) < MAXIMUM_RUNS:
+        best = best_code(tried, target)
+        toward = 1 if tried[best] < target else -1
+        untried = [code for code in (best + toward, best - toward) if code in CODES and code not in tried]
+        if not untried:
+            break
+        run(untried[0])
+
+    best = best_code(tried, target)
+    return TrimResult(
+        code=best,
+        freq_mhz=tried[best],
+        error_pct=abs(signed_error_pct(tried[best], target)),
+        untrimmed_pct=signed_error_pct(tried[NOMINAL_CODE], target),
+        runs=len(tried),
+        tried=tried,
+    )
