@@ -1,17 +1,17 @@
 * whirl_load: trimmed load resistor of one ring node
 .subckt whirl_load vdd out trim_n0 trim_n1 trim_n2 trim_n3 vss
 
-* Each segment is 2^k units of 800 ohm plus what its switch leaves in parallel when on, so
-* the step equals the nominal when the switch bypasses it. Bit 3 sits at vdd because its
+* Each segment is 2^k units of 890 ohm (4.45 % of R_L at code 8) plus what its switch leaves
+* in parallel when on, so each step is exact. Bit 3 sits at vdd because its
 * switch conducts at code 8 and its taps then do not swing.
-xseg3 vdd tap3 vss sky130_fd_pr__res_high_po w=1.41 l=27.14
-xseg2 tap3 tap2 vss sky130_fd_pr__res_high_po w=1.41 l=14.73
-xseg1 tap2 tap1 vss sky130_fd_pr__res_high_po w=1.41 l=8.31
-xseg0 tap1 tap0 vss sky130_fd_pr__res_high_po w=1.41 l=4.94
+xseg3 vdd tap3 vss sky130_fd_pr__res_high_po w=1.41 l=30.28
+xseg2 tap3 tap2 vss sky130_fd_pr__res_high_po w=1.41 l=16.53
+xseg1 tap2 tap1 vss sky130_fd_pr__res_high_po w=1.41 l=9.57
+xseg0 tap1 tap0 vss sky130_fd_pr__res_high_po w=1.41 l=5.90
 
 * fixed section, two strips
-xfixed_a tap0 mid vss sky130_fd_pr__res_high_po w=1.41 l=26.09
-xfixed_b mid out vss sky130_fd_pr__res_high_po w=1.41 l=26.09
+xfixed_a tap0 mid vss sky130_fd_pr__res_high_po w=1.41 l=24.07
+xfixed_b mid out vss sky130_fd_pr__res_high_po w=1.41 l=24.07
 
 * bypass switches, bit 3 kept under 1 % of R_L because it conducts at code 8
 xswitch3 tap3 trim_n3 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
