@@ -16,6 +16,12 @@ xcore vdd 0 vtail trim0 trim1 trim2 trim3 rep outp outn whirl_core
 xconv vdd 0 outp outn vbn clk whirl_conv
 cclk clk 0 20f
 
+* wire loads of whirl_top between the blocks
+cwire_vbn vbn 0 20f
+cwire_rep rep 0 5f
+cwire_outp outp 0 5f
+cwire_outn outn 0 5f
+
 .control
 set num_threads=1
 op

@@ -21,4 +21,10 @@ xpullup kick vbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595
 xsense kick vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror unit, beats the pull-up early
 xkick gate_p kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls gate_p low from the zero state
 
+* estimated wire loads
+cwire_vbn vbn vss 5f
+cwire_gate gate_p vss 3f
+cwire_degenerated degenerated vss 2f
+cwire_kick kick vss 1f
+
 .ends whirl_bias

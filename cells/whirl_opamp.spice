@@ -26,4 +26,10 @@ xsink2 out vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 xmiller first_stage miller sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
 xnulling miller out vss sky130_fd_pr__res_high_po w=0.69 l=20 $ about 10 kOhm, zero above the loop UGF
 
+* estimated wire loads
+cwire_first first_stage vss 3f
+cwire_mirror mirror vss 2f
+cwire_tail tail vss 2f
+cwire_miller miller vss 1f
+
 .ends whirl_opamp

@@ -8,4 +8,10 @@ xbias vdd vss vbn whirl_bias
 xopamp vdd vss rep vref vtail vbn whirl_opamp
 xcore vdd vss vtail trim0 trim1 trim2 trim3 rep outp outn whirl_core
 xconv vdd vss outp outn vbn clk whirl_conv
+
+* estimated wire loads between blocks
+cwire_vbn vbn vss 20f
+cwire_rep rep vss 5f
+cwire_outp outp vss 5f
+cwire_outn outn vss 5f
 .ends whirl_top
