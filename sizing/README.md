@@ -93,3 +93,65 @@ python3 sizing/delay_table.py
 Each script takes `--run-dir DIR` to keep its decks, logs and raw data, and otherwise works in a new temporary folder. `PDK_ROOT` defaults to `/opt/pdk`. Both run at most two ngspice processes at a time, each on one thread. On an 8-core machine shared with other jobs, `sweep_mos.py` took 14 to 22 s and `delay_table.py` 40 to 50 s.
 
 A script exits non-zero with a message naming the deck when ngspice fails, when a printed value or a data file is missing or not finite, or when a ring does not settle. It writes no table in that case.
+
+## Trim step table
+
+`trim_table.py` runs the whole IP once per trim code, 0 to 15, at 1.8 V and 27 C, and writes `tables/trim_steps_<corner>.csv`. Each run is the deck of `benches/osc.sp` with `.param code=N`. It carries the same model lines, option line and ngspice settings as a signoff run of the osc bench, including the options under `[spice]` in `signoff/whirl.toml`. Gear integration, which that file sets, moved the frequency at code 8 by about 0.2 % against the default method. The frequency is measured by `whirl.waveform.clock_figures`, as in the osc bench. Because every run is a transient of the whole circuit, the steps include the capacitance of each switch and tap.
+
+The tt, sf and fs runs load their section of the combined library. The library has no section that pairs a slow or fast process with high or low resistors and capacitors, so for ss and ff the script copies the process section and swaps in the `res_high__cap_high` or `res_low__cap_low` files. Both stay at 1.8 V and 27 C, unlike the signoff corners of the same names.
+
+The load resistance comes from an operating point of sixteen whirl_load instances, one for each code, with the trim_n pins driven and each output held 0.4 V below vdd. The replica loop holds its own load at that drop at every code. A 20 uA sink in place of the held output changes the values by up to 0.2 %, because the switches then see other voltages.
+
+| column | contents |
+|---|---|
+| code | trim code |
+| r_load_ohm | resistance of one whirl_load at a 0.4 V drop |
+| r_ratio | r_load_ohm over its value at code 8 |
+| freq_mhz | clock frequency of the whole IP |
+| step_pct | frequency change from the code below, empty at code 0 |
+
+### Results
+
+The committed `tables/trim_steps_tt.csv` reads as follows.
+
+| code | R_L / R_L(8) | frequency (MHz) | step (%) |
+|---|---|---|---|
+| 0 | 1.3562 | 7.6973 | |
+| 1 | 1.3121 | 7.9392 | 3.14 |
+| 2 | 1.2676 | 8.2132 | 3.45 |
+| 3 | 1.2234 | 8.4932 | 3.41 |
+| 4 | 1.1784 | 8.8318 | 3.99 |
+| 5 | 1.1337 | 9.1623 | 3.74 |
+| 6 | 1.0890 | 9.5311 | 4.03 |
+| 7 | 1.0441 | 9.9201 | 4.08 |
+| 8 | 1.0000 | 10.4070 | 4.91 |
+| 9 | 0.9544 | 10.8861 | 4.60 |
+| 10 | 0.9092 | 11.4199 | 4.90 |
+| 11 | 0.8632 | 12.0069 | 5.14 |
+| 12 | 0.8198 | 12.6447 | 5.31 |
+| 13 | 0.7730 | 13.3827 | 5.84 |
+| 14 | 0.7275 | 14.2018 | 6.12 |
+| 15 | 0.6800 | 15.1582 | 6.73 |
+
+R_L runs from 13.59 kOhm at code 15 to 27.10 kOhm at code 0. Every step is positive, so the code has no reversal. The steps grow from 3.14 % to 6.73 % with the code, because the unit is a fixed resistance while R_L falls with the code. From code 5 to 6 upward every step is above 4 %, so a die that falls between two of those codes can miss 10.44 MHz by more than 2 %. The step from 7 to 8 (4.91 %) is larger than the steps on either side, as bit 3 takes over from bits 0 to 2.
+
+The other corners were run with `--corner`, and their tables are not kept in the repository.
+
+| corner | code 0 (MHz) | code 8 (MHz) | code 15 (MHz) | nearest code | its frequency (MHz) | error (%) |
+|---|---|---|---|---|---|---|
+| tt | 7.697 | 10.407 | 15.158 | 8 | 10.407 | -0.32 |
+| ss, res and cap high | 5.952 | 8.058 | 11.783 | 13 | 10.384 | -0.54 |
+| ff, res and cap low | 10.378 | 14.013 | 20.277 | 0 | 10.378 | -0.59 |
+| sf | 7.715 | 10.427 | 15.052 | 8 | 10.427 | -0.12 |
+| fs | 7.679 | 10.387 | 15.240 | 8 | 10.387 | -0.51 |
+
+The fast corner lands on code 0, which runs only 0.59 % below the target, so the range reaches it at 1.8 V and 27 C with little to spare. The slow corner lands on code 13, where the steps on either side are 5.9 and 6.2 %. No corner has a reversal, and the largest step at any corner is 7.05 % (fs, code 14 to 15).
+
+### Rerunning the step table
+
+```
+python3 sizing/trim_table.py
+python3 sizing/trim_table.py --corner ss
+```
+
+The script takes `--run-dir DIR` like the others and uses the same limits of two ngspice processes on one thread each. One corner took 141 to 194 s. It exits non-zero and writes no table when ngspice fails, when a waveform or printed value is missing, when the clock is not steady, when the supply or a trim pin ends at the wrong level, or when a cell, a bench file or the signoff configuration changes while the runs are going.
