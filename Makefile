@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: osc check test signoff tables clean
 
 osc:
-	signoff sim signoff/whirl.toml osc --corner tt
+	signoff sim signoff/whirl.toml osc --corner tt --samples 0 --out build/osc
 
 check: test signoff
 	@echo "signoff/pending:"
