@@ -70,3 +70,31 @@ a table that the project runs.
      - Miller capacitor sized for the whole loop gain.
      - ``loop`` bench at codes 0, 8 and 15 at every corner (row
        ``loop_phase_margin``).
+
+Departures from the plan
+------------------------
+
+The first cut keeps the plan's blocks and operating point. Three sizes moved once the
+circuits were simulated, and none of them changes the architecture.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Plan
+     - Built
+     - Reason
+   * - MIM per node
+     - 18 to 21 um square
+     - 21.7 um square
+     - The four-stage ring gave k = 0.61, the hard-switching end of the bracket, so
+       the node needs 0.98 pF.
+   * - Trim unit
+     - about 4 % of R_L(8)
+     - 4.45 % (890 ohm)
+     - The fast corner needs 1.344 times R_L(8), beyond the 1.32 of a 4 % unit.
+   * - Output swing of a stage
+     - 400 mV
+     - about 306 mV
+     - A node does not settle within half a period (R_L C_N is 19.5 ns against 48 ns).
+       The replica still sets the current for a 400 mV step.
