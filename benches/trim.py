@@ -3,7 +3,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from whirl import post, trim  # noqa: E402
+from whirl import post, spice, trim  # noqa: E402
 from whirl.waveform import WaveformError, clock_figures, read_table  # noqa: E402
 
 TOP = Path(os.environ.get("WHIRL_TOP", ROOT / "cells" / "whirl_top.spice"))
@@ -27,11 +26,6 @@ CELL_INCLUDE = re.compile(r"^\s*\.inc\w*\s+[\"']?\S*\bcells/", re.I)
 INCLUDE_PATH = re.compile(r"^(\s*\.inc\w*\s+)[\"']?([^\"'\s]+)[\"']?(.*)$", re.I)
 PROJECT_ROOT = re.compile(r"\$ROOT\b|\$\{ROOT\}")
 END = re.compile(r"^\s*\.end\s*$", re.I)
-ERROR_LINE = re.compile(
-    r"\berror\b|\bfatal\b|simulation\(s\) aborted|timestep too small|unable to open|"
-    r"undefined parameter|no such command|too (few|many) parameters for subcircuit",
-    re.I,
-)
 
 
 class BenchError(Exception):
@@ -66,10 +60,10 @@ def rooted(line):
     return line
 
 
-def deck_text(code, settings):
+def deck_lines(code, settings):
     top = [line for line in until_end(lines_of(TOP)) if not INCLUDE.match(line)]
     osc = [rooted(line) for line in until_end(lines_of(OSC_DECK)[1:]) if not CELL_INCLUDE.match(line)]
-    lines = [
+    return [
         f"* whirl-clock trim search, code {code}, corner {settings['SIGNOFF_CORNER']}, "
         f"{settings['SIGNOFF_VDD']} V, {settings['SIGNOFF_TEMP']} C",
         f'.include "{Path(settings["SIGNOFF_HEADER"]).resolve()}"',
@@ -82,36 +76,26 @@ def deck_text(code, settings):
         f".param code={code}",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
 
 
 def simulate(code, settings):
     """Run the whole circuit at one code and return its frequency in MHz."""
     folder = Path(settings["SIGNOFF_DIR"])
-    deck = folder / f"trim_code{code}.sp"
-    log = folder / f"trim_code{code}.log"
+    name = f"trim_code{code}"
     waveform = folder / post.OSC_FILE
     kept = folder / f"osc_code{code}.txt"
-    deck.write_text(deck_text(code, settings))
 
     # A waveform left from an earlier code would pass for this one
     waveform.unlink(missing_ok=True)
     kept.unlink(missing_ok=True)
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log, "w") as output:
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL, env=environment)
-        except OSError as error:
-            raise BenchError(f"code {code}: ngspice did not start ({error})") from None
+    try:
+        spice.run(folder, name, deck_lines(code, settings))
+    except spice.SpiceError as error:
+        raise BenchError(f"code {code}: {error}") from None
 
     # Checks of the run
-    if done.returncode != 0:
-        raise BenchError(f"code {code}: ngspice exited with {done.returncode}, see {log}")
-    errors = [line.strip() for line in log.read_text(errors="replace").splitlines() if ERROR_LINE.search(line)]
-    if errors:
-        raise BenchError(f"code {code}: ngspice reported {errors[0][:160]!r}, see {log}")
+    log = folder / f"{name}.log"
     if not waveform.is_file():
         raise BenchError(f"code {code}: the run wrote no {post.OSC_FILE}, see {log}")
     waveform.rename(kept)

@@ -2,15 +2,20 @@
 # Delay factor k of the four-stage ring, T = 2 N k R_L C_N, from kit-device transients
 
 import argparse
-import os
-import re
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+
+SIZING = Path(__file__).resolve().parent
+TABLE = SIZING / "tables" / "ring_delay_tt.csv"
+
+# The ngspice code lives in the package at the project's root
+sys.path.insert(0, str(SIZING.parent))
+
+from whirl import spice  # noqa: E402
 
 STAGES = 4
 VDD = 1.8
@@ -48,8 +53,6 @@ MEASURED_CYCLES = 6
 CHOICE_ITERATIONS = 3
 CHOICE_TOLERANCE = 0.001
 
-SIZING = Path(__file__).resolve().parent
-TABLE = SIZING / "tables" / "ring_delay_tt.csv"
 COLUMNS = ("r_load_kohm", "load_length_um", "mim_side_um", "c_mim_ff", "c_node_ff",
            "non_mim_pct", "tail_ua", "swing_mv", "period_ns", "freq_mhz",
            "k_mim", "k_node")
@@ -57,14 +60,6 @@ COLUMNS = ("r_load_kohm", "load_length_um", "mim_side_um", "c_mim_ff", "c_node_f
 
 def fail(message):
     sys.exit(f"delay_table: {message}")
-
-
-def library_path():
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    library = Path(pdk_root) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not library.is_file():
-        fail(f"kit library not found at {library} (set PDK_ROOT)")
-    return library
 
 
 def snap(value):
@@ -88,43 +83,6 @@ def mim_side(capacitance):
 
 def header(title, library):
     return [f"* {title}", f".lib {library} {CORNER}", f".temp {TEMPERATURE}"]
-
-
-def run_deck(name, lines, run_dir):
-    deck_file = run_dir / f"{name}.sp"
-    log_file = run_dir / f"{name}.log"
-    deck_file.write_text("\n".join(lines) + "\n")
-    with open(log_file, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=run_dir,
-                                stdout=log, stderr=subprocess.STDOUT)
-    text = log_file.read_text()
-    if result.returncode != 0:
-        fail(f"ngspice exited with {result.returncode} on {deck_file}, see {log_file}")
-    for line in text.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
-            fail(f"ngspice reported '{line.strip()}' on {deck_file}")
-    return text
-
-
-def printed(text, names, source):
-    # Pick "name = value" lines from ngspice print output
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(\S+)\s+=\s+(\S+)\s*$", line)
-        if match:
-            values[match.group(1).lower()] = match.group(2)
-    result = {}
-    for name in names:
-        if name.lower() not in values:
-            fail(f"{name} missing from {source}")
-        try:
-            result[name] = float(values[name.lower()])
-        except ValueError:
-            fail(f"{name} = {values[name.lower()]} in {source} is not a number")
-        if not np.isfinite(result[name]):
-            fail(f"{name} is not finite in {source}")
-    return result
 
 
 def load_data(path, columns):
@@ -153,7 +111,7 @@ def resistor_lengths(library, run_dir):
     lines += [".control", "set num_threads=1", "op"]
     names = [f"i(vs{index}{step})" for index in range(len(LOADS_KOHM)) for step in (0, 1)]
     lines += [f"print {name}" for name in names] + [".endc", ".end"]
-    values = printed(run_deck("resistors", lines, run_dir), names, "resistor run")
+    values = spice.printed(spice.run(run_dir, "resistors", lines), names, "resistor run")
 
     lengths = {}
     for index, load in enumerate(LOADS_KOHM):
@@ -182,8 +140,8 @@ def replica_bias(library, lengths, run_dir):
               "dc vtail 0.4 1.2 0.0005",
               "wrdata replica.dat " + " ".join(outputs),
               ".endc", ".end"]
-    text = run_deck("replica", lines, run_dir)
-    currents = printed(text, checks, "replica run")
+    text = spice.run(run_dir, "replica", lines)
+    currents = spice.printed(text, checks, "replica run")
     data = load_data(run_dir / "replica.dat", 1 + len(LOADS_KOHM))
 
     bias = {}
@@ -246,8 +204,8 @@ def ring_cases(name, cases, library, run_dir):
               f"wrdata {data_file} " + " ".join(nodes),
               ".endc", ".end"]
 
-    text = run_deck(name, lines, run_dir)
-    values = printed(text, names, f"{name} operating point")
+    text = spice.run(run_dir, name, lines)
+    values = spice.printed(text, names, f"{name} operating point")
     data = load_data(run_dir / data_file, 1 + len(nodes))
     return [ring_result(ring, case, values, data, name) for ring, case in enumerate(cases, start=1)]
 
@@ -323,7 +281,7 @@ def main():
     parser.add_argument("--run-dir", type=Path, help="folder for decks and raw data (default: a new temporary folder)")
     arguments = parser.parse_args()
 
-    library = library_path()
+    library = spice.library_path()
     run_dir = arguments.run_dir or Path(tempfile.mkdtemp(prefix="delay_table_"))
     run_dir.mkdir(parents=True, exist_ok=True)
 
@@ -377,4 +335,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except spice.SpiceError as error:
+        fail(error)

@@ -2,14 +2,20 @@
 # gm/ID tables of the core devices from the kit's models
 
 import argparse
-import os
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+
+SIZING = Path(__file__).resolve().parent
+TABLES = SIZING / "tables"
+
+# The ngspice code lives in the package at the project's root
+sys.path.insert(0, str(SIZING.parent))
+
+from whirl import spice  # noqa: E402
 
 DEVICES = ("nfet_01v8", "pfet_01v8")
 CORNERS = ("tt", "ss", "ff")
@@ -28,20 +34,9 @@ QUANTITIES = ("id", "gm", "gds", "vdsat", "vth", "cgg", "cgso", "cgdo", "cgbo")
 COLUMNS = ("L_um", "vgs_v", "id_per_w_ua_um", "gm_id_per_v", "vdsat_v",
            "vth_v", "gds_id_per_v", "cgg_ff_per_um2")
 
-SIZING = Path(__file__).resolve().parent
-TABLES = SIZING / "tables"
-
 
 def fail(message):
     sys.exit(f"sweep_mos: {message}")
-
-
-def library_path():
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    library = Path(pdk_root) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not library.is_file():
-        fail(f"kit library not found at {library} (set PDK_ROOT)")
-    return library
 
 
 def vector(index, quantity, device):
@@ -74,28 +69,16 @@ def deck(device, corner, library, data_file):
               f"wrdata {data_file} " + " ".join(saved),
               ".endc",
               ".end"]
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def simulate(device, corner, library, run_dir):
     stem = f"mos_{device}_{corner}"
-    deck_file = run_dir / f"{stem}.sp"
     data_file = run_dir / f"{stem}.dat"
-    log_file = run_dir / f"{stem}.log"
     data_file.unlink(missing_ok=True)
-    deck_file.write_text(deck(device, corner, library, data_file.name))
-
-    with open(log_file, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=run_dir,
-                                stdout=log, stderr=subprocess.STDOUT)
-    log_text = log_file.read_text()
-    if result.returncode != 0:
-        fail(f"ngspice exited with {result.returncode} on {deck_file}, see {log_file}")
-    for line in log_text.splitlines():
-        if line.lower().startswith("error") or "fatal" in line.lower():
-            fail(f"ngspice reported '{line.strip()}' on {deck_file}")
+    spice.run(run_dir, stem, deck(device, corner, library, data_file.name))
     if not data_file.is_file():
-        fail(f"no sweep data in {data_file}, see {log_file}")
+        fail(f"no sweep data in {data_file}, see {run_dir / f'{stem}.log'}")
     return data_file
 
 
@@ -146,7 +129,7 @@ def main():
     parser.add_argument("--run-dir", type=Path, help="folder for decks and raw data (default: a new temporary folder)")
     arguments = parser.parse_args()
 
-    library = library_path()
+    library = spice.library_path()
     run_dir = arguments.run_dir or Path(tempfile.mkdtemp(prefix="sweep_mos_"))
     run_dir.mkdir(parents=True, exist_ok=True)
     TABLES.mkdir(exist_ok=True)
@@ -163,4 +146,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except spice.SpiceError as error:
+        fail(error)

@@ -4,9 +4,7 @@
 import argparse
 import hashlib
 import math
-import os
 import re
-import subprocess
 import sys
 import tempfile
 import time
@@ -23,7 +21,7 @@ TABLES = SIZING / "tables"
 # The measurement code lives in the package at the project's root
 sys.path.insert(0, str(ROOT))
 
-from whirl import post  # noqa: E402
+from whirl import post, spice  # noqa: E402
 from whirl.trim import NOMINAL_CODE, TARGET_MHZ, best_code  # noqa: E402
 from whirl.waveform import WaveformError, clock_figures, read_table  # noqa: E402
 
@@ -31,7 +29,6 @@ OSC_DECK = ROOT / "benches" / "osc.sp"
 CONFIG = ROOT / "signoff" / "whirl.toml"
 LOAD_CELL = ROOT / "cells" / "whirl_load.spice"
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 VDD = 1.8
 TEMPERATURE = 27
@@ -57,26 +54,18 @@ SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set nu
 
 INCLUDE = re.compile(r"^(\s*\.inc\w*\s+)[\"']?([^\"'\s]+)[\"']?(.*)$", re.I)
 END = re.compile(r"^\s*\.end\s*$", re.I)
-ERROR_LINE = re.compile(
-    r"^\s*error\b|\bfatal\b|simulation\(s\) aborted|timestep too small|unable to open|"
-    r"could not find|undefined parameter|no such command|too (few|many) parameters for subcircuit",
-    re.I,
-)
 
 
 class TrimTableError(Exception):
     pass
 
 
-def pdk_path(relative):
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / relative
-    if not path.is_file():
-        raise TrimTableError(f"kit file not found at {path} (set PDK_ROOT)")
-    return path
+# A failed ngspice run stops the table like any other check
+FAILURES = (TrimTableError, spice.SpiceError)
 
 
 def library_lines(corner):
-    library = pdk_path(LIBRARY)
+    library = spice.library_path()
     rescap = CORNERS[corner]
     if rescap == "typical":
         return [f".lib {library} {corner}"]
@@ -157,7 +146,7 @@ def osc_deck(code, corner):
     body.insert(saves[0] + 1, f"save {' '.join(TRIM_PINS)}")
 
     title = f"whirl-clock trim step table, code {code}, corner {corner}, {VDD} V, {TEMPERATURE} C"
-    return [*header(title, corner), f'.include "{pdk_path(STANDARD_CELLS)}"', *body, f".param code={code}", ".end"]
+    return [*header(title, corner), f'.include "{spice.kit_file(STANDARD_CELLS)}"', *body, f".param code={code}", ".end"]
 
 
 def load_deck(corner):
@@ -174,49 +163,13 @@ def load_deck(corner):
 def run_deck(name, lines, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text("\n".join(lines) + "\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log, "w") as output:
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL, env=environment)
-        except OSError as error:
-            raise TrimTableError(f"ngspice did not start on {deck} ({error})") from None
-
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise TrimTableError(f"ngspice exited with {done.returncode} on {deck}, see {log}")
-    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
-    if errors:
-        raise TrimTableError(f"ngspice reported {errors[0][:160]!r} on {deck}, see {log}")
-    return text
-
-
-def printed(text, names, source):
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(\S+)\s+=\s+(\S+)\s*$", line)
-        if match:
-            values[match[1].lower()] = match[2]
-    result = {}
-    for name in names:
-        if name.lower() not in values:
-            raise TrimTableError(f"{name} is missing from {source}")
-        try:
-            result[name] = float(values[name.lower()])
-        except ValueError:
-            raise TrimTableError(f"{name} = {values[name.lower()]} in {source} is not a number") from None
-        if not math.isfinite(result[name]):
-            raise TrimTableError(f"{name} is not finite in {source}")
-    return result
+    return spice.run(folder, name, lines)
 
 
 def load_resistances(corner, run_dir):
     folder = run_dir / "load"
     names = [f"i(vsense{code})" for code in CODES]
-    currents = printed(run_deck("load", load_deck(corner), folder), names, folder / "load.log")
+    currents = spice.printed(run_deck("load", load_deck(corner), folder), names, folder / "load.log")
     resistances = {}
     for code in CODES:
         current = currents[f"i(vsense{code})"]
@@ -263,7 +216,7 @@ def frequencies(corner, run_dir):
         try:
             for future in as_completed(futures):
                 results[futures[future]] = future.result()
-        except TrimTableError:
+        except FAILURES:
             for future in futures:
                 future.cancel()
             raise
@@ -343,7 +296,7 @@ def main():
         changed = sorted(str(path.relative_to(ROOT)) for path in set(before) | set(after) if before.get(path) != after.get(path))
         if changed:
             raise TrimTableError(f"{', '.join(changed)} changed during the runs, so no table was written")
-    except TrimTableError as error:
+    except FAILURES as error:
         print(f"trim_table: {error}", file=sys.stderr)
         return 1
 
