@@ -56,7 +56,7 @@ datasheet are not built yet, and `signoff/pending` lists them with every other o
 `make osc` runs the whole oscillator at tt and prints its frequency, duty cycle, swing
 and power. `make check` is the test command. It runs the pytest cases of the measurement
 code, then `signoff run` on every configuration in `signoff/`, and prints
-`signoff/pending`. A full run takes about 10 minutes on 8 cores.
+`signoff/pending`. A full run took 5.5 minutes on 8 cores.
 
 `make tables` rebuilds the sizing tables in `sizing/tables/` from the kit. CI does not.
 
