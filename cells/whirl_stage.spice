@@ -1,7 +1,7 @@
 * whirl_stage: one delay stage of the ring
 .subckt whirl_stage vdd vss inp inn outp outn vtail trim_n0 trim_n1 trim_n2 trim_n3
 
-* pair, 10 uA a side at the crossing in moderate inversion (gm/ID near 16)
+* pair, 10 uA a side at the crossing in moderate inversion (gm/ID near 20)
 xpair_p outn inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpair_n outp inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
