@@ -95,4 +95,4 @@ Thirty fixed-seed samples of the stand-in at tt gave an input offset of 0.2 mV m
 
 The offset above is larger than the 0.1 % of frequency that the budget gives the op-amp, unless the ring's frequency moves much less than the swing. A larger mirror lowers the offset only slowly, because its VT sigma goes with the square root of the area while its capacitance lowers the phase margin. The ring's sensitivity to the swing will decide whether this needs another first stage.
 
-The stand-in has no layout parasitics beyond the estimates above, and no switching ring on `vtail`. The project's loop bench breaks the loop at the op-amp output and will give somewhat different figures.
+The stand-in has no layout parasitics beyond the estimates above, and no switching ring on `vtail`. The project's `loop` bench breaks the loop at the same place, between `rep` and the op-amp's `inp`, but around the real whirl_core and converter. In `signoff run signoff/whirl.toml` (schematic) it gave a worst phase margin of 67.4 degrees (ss, code 0) and a pair VDS of 0.278 V at ss, close to the stand-in.

@@ -24,5 +24,7 @@ that ff lands near code 0 and ss near code 13, since the steps near code 13 are 
 
 | corner | code | error after the fix | run |
 |---|---|---|---|
-| ff | 0 | 0.44 % | `signoff sim signoff/whirl.toml trim --corner ff`, schematic |
-| ss | 13 | 0.41 % | `signoff sim signoff/whirl.toml trim --corner ss`, schematic |
+| ff | 0 | 0.44 % | `signoff sim signoff/whirl.toml trim --corner ff`, schematic, before the wire loads were added |
+| ss | 13 | 0.41 % | `signoff sim signoff/whirl.toml trim --corner ss`, schematic, before the wire loads were added |
+| ff | 0 | 0.59 % | `signoff run signoff/whirl.toml`, schematic, with the wire loads |
+| ss | 13 | 0.53 % | `signoff run signoff/whirl.toml`, schematic, with the wire loads |
