@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: osc check test signoff tables clean
+.PHONY: osc check test signoff tables crossings clean
 
 osc:
 	signoff sim signoff/whirl.toml osc --corner tt --samples 0 --out build/osc
@@ -23,6 +23,16 @@ tables:
 	$(PYTHON) sizing/sweep_mos.py
 	$(PYTHON) sizing/delay_table.py
 	$(PYTHON) sizing/trim_table.py
+
+# Outside CI. signoff sim reports a miss of freq_typ away from tt, so its status is not used;
+# the table script fails when any run is missing.
+JOBS ?= 6
+CROSSING_CORNERS := ss,ff,sf,fs,ss_rc_low,ff_rc_high
+crossings:
+	mkdir -p build
+	-signoff sim sizing/crossings.toml osc loop startup --corner $(CROSSING_CORNERS) \
+	  --at vdd=1.62,1.98 --at temp=-40,125 --samples 0 -j $(JOBS) --out build/crossings > build/crossings.log 2>&1
+	$(PYTHON) -m whirl.crossings build/crossings.log doc/crossings.md
 
 clean:
 	rm -rf build spec .pytest_cache

@@ -1,0 +1,80 @@
+from pathlib import Path
+
+import pytest
+
+from whirl.crossings import CrossingError, markdown, netlists, parse, table
+
+CASES = Path(__file__).parent / "cases"
+
+
+def lines():
+    return (CASES / "crossings_one.log").read_text().splitlines()
+
+
+def test_one_crossing():
+    rows = table(parse(lines()))
+    assert len(rows) == 1
+    corner, vdd, temp, freq, duty, swing, power, margin, vds, ratio, misses = rows[0]
+    assert (corner, vdd, temp) == ("ss", 1.62, -40.0)
+    assert freq == 8.1 and duty == 47.3
+    assert margin == 62.5
+    assert vds == 0.27
+    assert misses == []
+
+
+def test_startup_ratio_furthest_from_one():
+    ratio = table(parse(lines()))[0][9]
+    assert ratio == 0.97
+
+
+def test_startup_ratio_furthest_from_one_other_order():
+    swapped = [line.replace("ratio=1.01", "ratio=X").replace("ratio=0.97", "ratio=1.01").replace("ratio=X", "ratio=0.97") for line in lines()]
+    assert table(parse(swapped))[0][9] == 0.97
+
+
+@pytest.mark.parametrize("duty, miss", [(46.0, "duty margin"), (54.0, "duty margin"), (44.9, "duty"), (55.2, "duty"), (50.0, None)])
+def test_duty_margin(duty, miss):
+    changed = [line.replace("duty_pct=47.3", f"duty_pct={duty}") for line in lines()]
+    misses = table(parse(changed))[0][-1]
+    assert misses == ([miss] if miss else [])
+
+
+def test_phase_margin_miss():
+    changed = [line.replace("pm_deg=62.5", "pm_deg=44.0") for line in lines()]
+    assert table(parse(changed))[0][-1] == ["phase margin"]
+
+
+def test_missing_run_fails():
+    cut = [line for line in lines() if "ramp_us=1000" not in line]
+    with pytest.raises(CrossingError, match="1 startup runs where 2"):
+        table(parse(cut))
+
+
+def test_missing_figure_fails():
+    changed = [line.replace(", swing_pct=103", "") for line in lines()]
+    with pytest.raises(CrossingError, match="no swing_pct"):
+        table(parse(changed))
+
+
+def test_unreadable_value_fails():
+    changed = [line.replace("duty_pct=47.3", "duty_pct=nan%") for line in lines()]
+    with pytest.raises(CrossingError, match="not a number"):
+        parse(changed)
+
+
+def test_empty_log_fails():
+    with pytest.raises(CrossingError, match="no crossing runs"):
+        table(parse([]))
+
+
+def test_netlists_named():
+    assert netlists(lines()).startswith("Schematic of whirl_bias")
+    with pytest.raises(CrossingError, match="which netlists"):
+        netlists(lines()[:-1])
+
+
+def test_markdown_names_command():
+    rows = table(parse(lines()))
+    text = markdown(rows, "make crossings", netlists(lines()))
+    assert "| ss | 1.62 | -40 | 8.100 | 47.30 |" in text
+    assert "`make crossings`" in text
