@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: osc check test signoff tables crossings clean
+.PHONY: osc check test signoff tables crossings layout clean
 
 osc:
 	signoff sim signoff/whirl.toml osc --corner tt --samples 0 --out build/osc
@@ -18,6 +18,11 @@ signoff:
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+layout: build/gds/whirl_core.gds
+
+build/gds/whirl_core.gds: layout/whirl_core.py cells/whirl_load.spice
+	$(PYTHON) layout/whirl_core.py
 
 tables:
 	$(PYTHON) sizing/sweep_mos.py

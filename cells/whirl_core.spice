@@ -6,5 +6,4 @@
 .subckt whirl_core vdd vss vtail trim0 trim1 trim2 trim3 rep outp outn
 xring vdd vss vtail trim0 trim1 trim2 trim3 trim_n0 trim_n1 trim_n2 trim_n3 outp outn whirl_ring
 xreplica vdd vss vtail trim_n0 trim_n1 trim_n2 trim_n3 rep whirl_replica
-cwire_vtail vtail vss 10f
 .ends whirl_core

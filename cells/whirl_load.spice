@@ -18,8 +18,4 @@ xswitch3 tap3 trim_n3 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 a
 xswitch2 tap2 trim_n2 tap3 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xswitch1 tap1 trim_n1 tap2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xswitch0 tap0 trim_n0 tap1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
-* estimated wire loads
-cwire_mid mid vss 2f
-cwire_taps tap0 vss 1f
 .ends whirl_load

@@ -7,6 +7,4 @@ xtail tail vtail vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.5
 xload vdd rep trim_n0 trim_n1 trim_n2 trim_n3 vss whirl_load
 
 * No node capacitor on rep. It would put a pole near the ring frequency inside the loop.
-cwire_rep rep vss 5f
-cwire_tail tail vss 2f
 .ends whirl_replica

@@ -16,10 +16,4 @@ xinv_p2 trim_n2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 xinv_n2 trim_n2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xinv_p3 trim_n3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xinv_n3 trim_n3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* estimated wire loads, the trim lines run past all eight loads
-cwire_trim0 trim_n0 vss 4f
-cwire_trim1 trim_n1 vss 4f
-cwire_trim2 trim_n2 vss 4f
-cwire_trim3 trim_n3 vss 4f
 .ends whirl_ring

@@ -15,9 +15,4 @@ xload_n vdd outn trim_n0 trim_n1 trim_n2 trim_n3 vss whirl_load
 * node capacitors, bottom plate on vdd so a supply step moves both ends together
 xcap_p outp vdd sky130_fd_pr__cap_mim_m3_1 w=21.7 l=21.7
 xcap_n outn vdd sky130_fd_pr__cap_mim_m3_1 w=21.7 l=21.7
-
-* estimated wire loads
-cwire_p outp vss 5f
-cwire_n outn vss 5f
-cwire_tail tail vss 2f
 .ends whirl_stage

@@ -1,0 +1,636 @@
+import math
+import os
+import re
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+OUTPUT = ROOT / "build/gds/whirl_core.gds"
+GRID = 0.005
+
+
+def load_segments():
+    """Strips of whirl_load (name, um), the vdd end first, read from the schematic."""
+    text = (ROOT / "cells/whirl_load.spice").read_text()
+    found = re.findall(r"^x(seg\d|fixed_\w)\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__res_high_po\s+w=([\d.]+)\s+l=([\d.]+)",
+                       text, re.M)
+    widths = {float(width) for name, width, length in found}
+    if len(found) != 6 or widths != {STRIP_WIDTH}:
+        raise SystemExit(f"whirl_load.spice: expected six res_high_po strips of w={STRIP_WIDTH}, found {found}")
+    return [(name, float(length)) for name, width, length in found]
+
+
+STRIP_WIDTH = 1.41
+SEGMENTS = load_segments()
+# Net at the lower end of each strip
+TAPS = {"seg3": "tap3", "seg2": "tap2", "seg1": "tap1", "seg0": "tap0", "fixed_a": "mid", "fixed_b": "out"}
+
+# Array columns. Each stage's two loads mirror about the replica.
+COLUMNS = ["dummy", "1p", "2p", "3p", "4p", "rep", "4n", "3n", "2n", "1n", "dummy"]
+
+# Ring node of each load column
+NODES = {"1p": "p1", "2p": "p2", "3p": "p3", "4p": "outp",
+         "1n": "n1", "2n": "n2", "3n": "n3", "4n": "outn", "rep": "rep"}
+
+# Node capacitors by row, p side left and n side right
+CAPACITORS = [("p1", "n1"), ("p2", "n2"), ("p3", "n3"), ("outp", "outn")]
+CAP_SIDE = 21.7
+
+# Stage k: pair A has gate inp and drain outn, pair B gate inn and drain outp.
+# The last stage wraps crossed into the first.
+STAGES = {
+    1: dict(ga="outn", gb="outp", da="n1", db="p1"),
+    2: dict(ga="p1", gb="n1", da="n2", db="p2"),
+    3: dict(ga="p2", gb="n2", da="n3", db="p3"),
+    4: dict(ga="p3", gb="n3", da="outn", db="outp"),
+}
+# Pair row and tail row, left to right
+PAIR_ORDER = [1, 2, "rep", 3, 4]
+
+# Routing channel under the array, one met3 track a ring node
+CHANNEL = ["p1", "n1", "p2", "n2", "p3", "n3", "outp", "outn", "rep"]
+
+
+def tech_layers():
+    """GDS numbers of Magic's cifinput layers, read from the kit."""
+    tech = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.tech"
+    text = tech.read_text()
+    start = text.index("\ncifinput")
+    end = text.index("\n style  rdlimport", start) if "\n style  rdlimport" in text[start:] else len(text)
+    layers = {}
+    for name, layer, datatype in re.findall(r"^\s*calma\s+(\w+)\s+(\d+)\s+(\d+)", text[start:end], re.M):
+        layers.setdefault(name, (int(layer), int(datatype)))
+    return layers
+
+
+LAYERS = tech_layers()
+cell = gdstk.Cell("whirl_core")
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def rect(layer, x0, y0, x1, y1):
+    number, datatype = LAYERS[layer]
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+
+
+def square(layer, x, y, side):
+    rect(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+
+def label(layer, text, x, y):
+    number, datatype = LAYERS[layer + "TXT"]
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=datatype))
+
+
+def spread(start, stop, size, pitch):
+    """Centres of as many cuts of one size as fit in [start, stop]."""
+    count = max(1, int(math.floor((stop - start - size) / pitch + 1e-6)) + 1)
+    first = snap((start + stop) / 2 - (count - 1) * pitch / 2)
+    return [snap(first + index * pitch) for index in range(count)]
+
+
+def hline(layer, x0, x1, y, width):
+    rect(layer, x0, y - width / 2, x1, y + width / 2)
+
+
+def vline(layer, x, y0, y1, width):
+    rect(layer, x - width / 2, y0, x + width / 2, y1)
+
+
+# Vias
+
+def mcon(x, y):
+    square("MCON", x, y, 0.17)
+    rect("LI", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    rect("MET1", x - 0.145, y - 0.115, x + 0.145, y + 0.115)
+
+
+def via1(x, y):
+    square("VIA1", x, y, 0.15)
+    rect("MET1", x - 0.13, y - 0.165, x + 0.13, y + 0.165)
+    rect("MET2", x - 0.13, y - 0.165, x + 0.13, y + 0.165)
+
+
+def via2(x, y):
+    square("VIA2", x, y, 0.2)
+    rect("MET2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+    square("MET3", x, y, 0.5)
+
+
+def via3(x, y):
+    square("VIA3", x, y, 0.2)
+    rect("MET3", x - 0.19, y - 0.16, x + 0.19, y + 0.16)
+    square("MET4", x, y, 0.5)
+
+
+def gate_contact(x, y, li=True):
+    """Poly pad with one licon, and its li unless a line passes over it."""
+    square("POLY", x, y, 0.33)
+    square("CONT", x, y, 0.17)
+    square("NPC", x, y, 0.37)
+    if li:
+        rect("LI", x - 0.165, y - 0.085, x + 0.165, y + 0.085)
+
+
+# Devices
+
+SD = 0.33  # contacted source or drain, licon 0.08 from each side
+ENDCAP = 0.13
+
+
+def fingers(kind, x0, y0, width, nets, length=0.15):
+    """One diffusion with contacted regions for nets and gates between them.
+    Returns the x of each region's centre and each gate's (x0, x1)."""
+    count = len(nets)
+    x1 = x0 + count * SD + (count - 1) * length
+    rect("DIFF", x0, y0, x1, y0 + width)
+    rect("PSDM" if kind == "p" else "NSDM", x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + width + 0.125)
+    centres, gates = [], []
+    for index in range(count):
+        centre = snap(x0 + index * (SD + length) + SD / 2)
+        centres.append(centre)
+        cuts = spread(y0 + 0.06, y0 + width - 0.06, 0.17, 0.34)
+        for y in cuts:
+            square("CONT", centre, y, 0.17)
+        rect("LI", centre - 0.085, cuts[0] - 0.165, centre + 0.085, cuts[-1] + 0.165)
+        if index < count - 1:
+            gate = snap(x0 + (index + 1) * SD + index * length)
+            gates.append((gate, snap(gate + length)))
+            rect("POLY", gate, y0 - ENDCAP, gate + length, y0 + width + ENDCAP)
+    return centres, gates
+
+
+def region_metal(x, y0, y1):
+    """mcons along a contacted region from y0 to y1 and a met1 strip over them."""
+    cuts = spread(y0 + 0.2, y1 - 0.2, 0.17, 0.36)
+    for y in cuts:
+        square("MCON", x, y, 0.17)
+    rect("MET1", x - 0.115, cuts[0] - 0.145, x + 0.115, cuts[-1] + 0.145)
+    return cuts[0] - 0.145, cuts[-1] + 0.145
+
+
+def tap_strip(kind, x0, x1, y):
+    """A 0.33 um tap row under li and a met1 rail, centred on y."""
+    rect("TAP", x0, y - 0.165, x1, y + 0.165)
+    rect("NSDM" if kind == "n" else "PSDM", x0 - 0.125, y - 0.29, x1 + 0.125, y + 0.29)
+    rect("LI", x0, y - 0.085, x1, y + 0.085)
+    for x in spread(x0 + 0.12, x1 - 0.12, 0.17, 0.34):
+        square("CONT", x, y, 0.17)
+    for x in spread(x0 + 0.06, x1 - 0.06, 0.17, 0.36):
+        square("MCON", x, y, 0.17)
+    rect("MET1", x0, y - 0.165, x1, y + 0.165)
+
+
+def tap_column(x, y0, y1):
+    """A vertical p-tap under li, 0.26 um wide."""
+    rect("TAP", x - 0.13, y0, x + 0.13, y1)
+    rect("PSDM", x - 0.255, y0 - 0.125, x + 0.255, y1 + 0.125)
+    for y in spread(y0 + 0.12, y1 - 0.12, 0.17, 0.34):
+        square("CONT", x, y, 0.17)
+    rect("LI", x - 0.085, y0, x + 0.085, y1)
+
+
+# Load array
+
+PITCH = 1.9         # column pitch, room for five met2 tracks
+HEAD = 2.08         # poly beyond the body: one 2.0 um licon slot and its 0.08 um surround
+ROW_GAP = 0.3       # poly end to poly end between rows
+RPM_MARGIN = 0.2
+TRACK = {"tap3": -0.68, "tap1": -0.34, "out": 0.0, "tap0": 0.34, "tap2": 0.68}
+
+
+def column_x(column):
+    return snap(RPM_MARGIN + STRIP_WIDTH / 2 + column * PITCH)
+
+
+def array_rows():
+    """(name, length, poly bottom, poly top) from the node end up."""
+    rows, y = [], RPM_MARGIN
+    for name, length in reversed(SEGMENTS):
+        top = snap(y + length + 2 * HEAD)
+        rows.append((name, length, snap(y), top))
+        y = top + ROW_GAP
+    return rows
+
+
+def strip(x, bottom, length):
+    top = bottom + length + 2 * HEAD
+    rect("POLY", x - STRIP_WIDTH / 2, bottom, x + STRIP_WIDTH / 2, top)
+    rect("POLYRES", x - STRIP_WIDTH / 2, bottom + HEAD, x + STRIP_WIDTH / 2, top - HEAD)
+    for side in (-1, 1):
+        for y0 in (bottom + 0.08, top - HEAD):
+            rect("CONT", x + side * 0.26, y0, x + side * 0.45, y0 + 2.0)
+
+
+def head_metal(x, y0, y1, half):
+    """li and met1 over a head or over two facing heads, y0 and y1 at the li ends."""
+    rect("LI", x - STRIP_WIDTH / 2, y0, x + STRIP_WIDTH / 2, y1)
+    for y in spread(y0 + 0.06, y1 - 0.06, 0.17, 0.36):
+        for dx in (-0.54, -0.18, 0.18, 0.54):
+            square("MCON", x + dx, y, 0.17)
+    rect("MET1", x - half, y0, x + half, y1)
+
+
+def load_array():
+    """Strips, heads and the via of each tap. Returns {(column, net): (x, y)} of each via,
+    the array's right edge and its top, and the y span of the vdd rail."""
+    rows = array_rows()
+    right = snap(2 * RPM_MARGIN + STRIP_WIDTH + (len(COLUMNS) - 1) * PITCH)
+    top = rows[-1][3] + RPM_MARGIN
+    rect("RPM", 0, 0, right, top)
+    rect("PSDM", RPM_MARGIN - 0.11, RPM_MARGIN - 0.11, right - RPM_MARGIN + 0.11, top - RPM_MARGIN + 0.11)
+    rect("NPC", RPM_MARGIN - 0.095, RPM_MARGIN - 0.095, right - RPM_MARGIN + 0.095, top - RPM_MARGIN + 0.095)
+
+    # Junctions: net, li bottom, li top, and the y of its vias
+    junctions = [("out", rows[0][2], rows[0][2] + HEAD, rows[0][2] + 1.0)]
+    for (name, length, bottom, top_row), upper in zip(rows, rows[1:]):
+        y0, y1 = top_row - HEAD - 0.08, upper[2] + HEAD + 0.08
+        junctions.append((TAPS[upper[0]], y0, y1, (top_row + upper[2]) / 2))
+    vdd_bottom = rows[-1][3] - HEAD - 0.08
+
+    vias = {}
+    for column, kind in enumerate(COLUMNS):
+        x = column_x(column)
+        for name, length, bottom, top_row in rows:
+            strip(x, bottom, length)
+        for net, y0, y1, yv in junctions:
+            head_metal(x, y0, y1, 0.655 if net == "out" else 0.84)
+        head_metal(x, vdd_bottom, rows[-1][3], 0.655)
+        if kind == "dummy":
+            # every head of a dummy on vdd, so each strip is shorted
+            for net, y0, y1, yv in junctions:
+                via1(x, yv)
+            via1(x, rows[-1][3] - 1.0)
+            vline("MET2", x, junctions[0][3] - 0.165, rows[-1][3] - 0.835, 0.14)
+            continue
+        for net, y0, y1, yv in junctions:
+            if net in TRACK:
+                via1(x + TRACK[net], yv)
+                vias[(kind, net)] = (snap(x + TRACK[net]), snap(yv))
+
+    # vdd rail over the top heads
+    rail = (vdd_bottom, rows[-1][3])
+    rect("MET1", RPM_MARGIN, rail[0], right - RPM_MARGIN, rail[1])
+    return vias, right, top, rail
+
+
+# Trim switches above the array, in one n-well
+
+SWITCH_ROWS = [
+    # name, diffusion bottom above the well edge, width, regions left to right
+    ("switch0", 1.6, 3.0, ["tap1", "tap0"]),
+    ("switch1", 6.0, 4.0, ["tap1", "tap2"]),
+    ("switch2", 11.4, 6.0, ["tap3", "tap2"]),
+    ("switch3a", 19.8, 6.0, ["vdd", "tap3", "vdd"]),
+    ("switch3b", 26.7, 6.0, ["vdd", "tap3", "vdd"]),
+]
+# Gate line of each trim bit, above its row; bit 3 runs between its two rows
+GATE_LINES = [5.05, 10.45, 17.85, 26.25]
+WELL_TAPS = [0.6, 18.8, 33.7]
+TAP3_JOG = 18.3
+WELL_TOP = 34.3
+VDD_SPINE = 1.4
+
+
+def switch_block(vias, right, base):
+    """Four switches a load, each row one bit across all nine loads. Returns the gate line heights."""
+    lines = [base + y for y in GATE_LINES]
+    ends = {}
+    for column, kind in enumerate(COLUMNS):
+        if kind == "dummy":
+            continue
+        x = column_x(column)
+        for name, bottom, width, nets in SWITCH_ROWS:
+            y0 = base + bottom
+            middle = y0 + width / 2
+            if len(nets) == 2:
+                centres, gates = fingers("p", x - 0.405, y0, width, nets)
+                for centre, net in zip(centres, nets):
+                    track = x + TRACK[net]
+                    low, high = region_metal(centre, y0, y0 + width)
+                    rect("MET1", min(centre - 0.115, track - 0.13), middle - 0.165,
+                         max(centre + 0.115, track + 0.13), middle + 0.165)
+                    via1(track, middle)
+                    ends[(kind, net)] = max(ends.get((kind, net), middle), middle)
+                line = lines[int(name[-1])]
+                rect("POLY", x - 0.075, y0 + width, x + 0.075, line)
+                gate_contact(x, line, li=False)
+                continue
+
+            # bit 3: two fingers a row, vdd at both ends, tap3 in the middle
+            centres, gates = fingers("p", x - 0.645, y0, width, nets)
+            low, high = region_metal(x, y0, y0 + width)
+            via1(x, middle)
+            ends[(kind, "tap3")] = middle
+            line = lines[3]
+            for gate in gates:
+                if name.endswith("a"):
+                    rect("POLY", gate[0], y0 + width, gate[1], line)
+                else:
+                    rect("POLY", gate[0], line, gate[1], y0)
+            if name.endswith("a"):
+                rect("POLY", x - 0.315, line - 0.165, x + 0.315, line + 0.165)
+                gate_contact(x, line, li=False)
+            well_tap = base + (WELL_TAPS[1] if name.endswith("a") else WELL_TAPS[2])
+            for centre in (centres[0], centres[2]):
+                rect("LI", centre - 0.085, min(well_tap, y0), centre + 0.085, max(well_tap, y0 + width))
+
+        # tap tracks from the array up to their switches
+        for net in ("tap0", "tap1", "tap2"):
+            vx, vy = vias[(kind, net)]
+            vline("MET2", vx, vy, ends[(kind, net)], 0.14)
+        vx, vy = vias[(kind, "tap3")]
+        jog = base + TAP3_JOG
+        vline("MET2", vx, vy, jog + 0.1, 0.14)
+        hline("MET2", vx - 0.07, x + 0.07, jog, 0.2)
+        vline("MET2", x, jog - 0.1, ends[(kind, "tap3")], 0.14)
+
+    last = column_x(len(COLUMNS) - 2)
+    # one implant over each bit-3 row, the islands are closer than its spacing
+    for name, bottom, width, nets in SWITCH_ROWS[3:]:
+        rect("PSDM", column_x(1) - 0.77, base + bottom - 0.125, last + 0.77, base + bottom + width + 0.125)
+    for y in WELL_TAPS:
+        tap_strip("n", VDD_SPINE - 0.2, last + 1.4, base + y)
+    return lines, last
+
+
+# Trim inverters, left of the switches
+
+INVERTER_X = [-8.0, -6.0, -4.0, -2.0]
+
+
+def inverters(base, lines, vss_x):
+    for bit, x in enumerate(INVERTER_X):
+        out = x + 0.24
+        fingers("n", x - 0.405, base - 1.0, 0.42, ["vss", "out"])
+        fingers("p", x - 0.405, base + 0.4, 0.84, ["vdd", "out"])
+        rect("POLY", x - 0.075, base - 1.0 - ENDCAP, x + 0.075, base + 1.24 + ENDCAP)
+
+        # input pad between the two devices
+        rect("POLY", x - 0.715, base - 0.265, x + 0.075, base + 0.065)
+        gate_contact(x - 0.55, base - 0.1)
+        square("MCON", x - 0.55, base - 0.1, 0.17)
+        square("MET1", x - 0.55, base - 0.1, 0.4)
+        label("MET1", f"trim{bit}", x - 0.55, base - 0.1)
+
+        # supplies to the rails, output up to its gate line
+        rect("LI", x - 0.325, base - 1.6, x - 0.155, base - 0.6)
+        rect("LI", x - 0.325, base + 0.9, x - 0.155, base + 2.0)
+        rect("LI", out - 0.085, base - 0.9, out + 0.085, base + 0.6)
+        mcon(out, base - 0.1)
+        via1(out, base - 0.1)
+        vline("MET2", out, base - 0.1, lines[bit], 0.14)
+        via1(out, lines[bit])
+        mcon(out, lines[bit])
+
+    tap_strip("p", vss_x - 0.25, INVERTER_X[-1] + 0.7, base - 1.6)
+    tap_strip("n", INVERTER_X[0] - 0.9, INVERTER_X[-1] + 0.7, base + 2.0)
+    hline("MET1", INVERTER_X[-1] + 0.7, VDD_SPINE + 0.165, base + 2.0, 0.33)
+
+
+# Pairs and tails under the channel
+
+TAIL_LENGTH = 2.0
+TAIL_WIDTH = 4.0    # two fingers of 4 um make the 8 um tail
+PAIR_WIDTH = 3.0    # two fingers of 3 um make each 6 um pair device
+PAIR_ABOVE_TAIL = 5.8
+BAR = 0.55          # gate bar centre from the diffusion edge
+TAIL_JOIN = 1.1     # pair source li below the pair diffusion
+LANE_VIA = 1.1      # via1 of each lane above the pair diffusion
+
+
+def pairs_and_tails(x0, tail_bottom, vss_rail):
+    """Returns [(net, x, y)] for each met2 lane's lower end, and the x of the row's right end."""
+    lanes = []
+    nets = ["vss", "vss"]
+    for item in PAIR_ORDER:
+        nets += [f"tail{item}", "vss"]
+    nets += ["vss"]
+    top = tail_bottom + TAIL_WIDTH
+    reach = top - 0.3  # into the region's li
+    centres, gates = fingers("n", x0, tail_bottom, TAIL_WIDTH, nets, TAIL_LENGTH)
+
+    # vtail bar under the active gates, dummies at the row ends apart
+    bar = tail_bottom - 0.45
+    for gate in gates[1:-1]:
+        rect("POLY", gate[0], bar, gate[1], tail_bottom)
+    rect("POLY", gates[1][0], bar - 0.165, gates[-2][1], bar + 0.165)
+    for index, net in enumerate(nets):
+        if net.startswith("tail"):
+            gate_contact(centres[index], bar, li=False)
+    hline("LI", x0 - 1.3, centres[-1] + 0.085, bar, 0.17)
+    mcon(x0 - 1.0, bar)
+    square("MET1", x0 - 1.0, bar, 0.5)
+    label("MET1", "vtail", x0 - 1.0, bar)
+
+    # dummy tails: gate to the outer vss region
+    contact = top + 0.45
+    for gate, outer in ((gates[0], centres[0]), (gates[-1], centres[-1])):
+        middle = (gate[0] + gate[1]) / 2
+        rect("POLY", gate[0], top, gate[1], contact + 0.165)
+        gate_contact(middle, contact)
+        rect("LI", min(outer, middle) - 0.085, contact - 0.085, max(outer, middle) + 0.085, contact + 0.085)
+        rect("LI", outer - 0.085, reach, outer + 0.085, contact + 0.085)
+
+    # vss regions down to the rail
+    for index, net in enumerate(nets):
+        if net == "vss":
+            low, high = region_metal(centres[index], tail_bottom, top)
+            rect("MET1", centres[index] - 0.115, vss_rail, centres[index] + 0.115, low)
+
+    bottom = tail_bottom + PAIR_ABOVE_TAIL
+    pair_top = bottom + PAIR_WIDTH
+    lane_y = pair_top + LANE_VIA
+
+    def lane_up(x, net):
+        """Drain region at x: mcons, met1 up to a via1 and the lane's foot."""
+        low, high = region_metal(x, bottom, pair_top)
+        rect("MET1", x - 0.115, low, x + 0.115, lane_y)
+        via1(x, lane_y)
+        lanes.append((net, x, lane_y))
+
+    def dummy_pair(x):
+        centres_d, gates_d = fingers("n", x - 0.405, bottom, PAIR_WIDTH, ["vss", "vss"])
+        rect("POLY", x - 0.075, pair_top, x + 0.075, pair_top + BAR)
+        gate_contact(x, pair_top + BAR)
+        rect("LI", x - 0.325, pair_top - 0.3, x - 0.155, pair_top + BAR + 0.085)
+        # one li block down to the tail dummy's contact, so no notch is left
+        for centre in centres_d:
+            rect("LI", centre - 0.085, bottom - TAIL_JOIN, centre + 0.085, bottom + 0.3)
+        rect("LI", x - 0.325, top + 0.365, x + 0.325, bottom - TAIL_JOIN + 0.085)
+        rect("LI", x - 0.085, reach, x + 0.085, top + 0.365)
+
+    dummy_pair(centres[0])
+    dummy_pair(centres[-1])
+
+    # p-taps between the pairs, on the tail row's vss regions
+    for index in range(1, len(nets) - 1, 2):
+        x = centres[index]
+        tap_column(x, bottom, pair_top)
+        rect("LI", x - 0.085, reach, x + 0.085, bottom)
+
+    for position, item in enumerate(PAIR_ORDER):
+        x = centres[2 + 2 * position]
+        # pair sources straight down to the tail drain
+        if item == "rep":
+            fingers("n", x - 0.645, bottom, PAIR_WIDTH, ["rep", "tail", "rep"])
+            rect("LI", x - 0.085, reach, x + 0.085, bottom + 0.3)
+            for gate_x in (x - 0.315, x + 0.165):
+                rect("POLY", gate_x, pair_top, gate_x + 0.15, pair_top + BAR)
+            rect("POLY", x - 0.315, pair_top + BAR - 0.165, x + 1.265, pair_top + BAR + 0.165)
+            gate_contact(x + 1.1, pair_top + BAR)
+            mcon(x + 1.1, pair_top + BAR)
+            via1(x + 1.1, pair_top + BAR)
+            lanes.append(("vdd", x + 1.1, pair_top + BAR))
+            lane_up(x - 0.48, "rep")
+            lane_up(x + 0.48, "rep")
+            continue
+
+        stage = STAGES[item]
+        # ABBA: A at both ends, B in the middle, drains of A outermost
+        fingers("n", x - 1.125, bottom, PAIR_WIDTH,
+                [stage["da"], "tail", stage["db"], "tail", stage["da"]])
+        gates = [(x - 0.795, x - 0.645), (x - 0.315, x - 0.165), (x + 0.165, x + 0.315), (x + 0.645, x + 0.795)]
+        for centre in (x - 0.48, x + 0.48):
+            rect("LI", centre - 0.085, bottom - TAIL_JOIN - 0.085, centre + 0.085, bottom + 0.3)
+        hline("LI", x - 0.565, x + 0.565, bottom - TAIL_JOIN, 0.17)
+        rect("LI", x - 0.085, reach, x + 0.085, bottom - TAIL_JOIN)
+
+        # B gates joined above, out through li to the free column over the left source
+        for gate in gates[1:3]:
+            rect("POLY", gate[0], pair_top, gate[1], pair_top + BAR)
+        rect("POLY", x - 0.315, pair_top + BAR - 0.165, x + 0.315, pair_top + BAR + 0.165)
+        gate_contact(x, pair_top + BAR)
+        hline("LI", x - 0.565, x, pair_top + BAR, 0.17)
+        mcon(x - 0.48, pair_top + BAR)
+        rect("MET1", x - 0.61, pair_top + BAR - 0.115, x - 0.35, lane_y)
+        via1(x - 0.48, lane_y)
+        lanes.append((stage["gb"], x - 0.48, lane_y))
+
+        # A gates joined below, out on met1 to a lane beside the pair
+        for gate in (gates[0], gates[3]):
+            rect("POLY", gate[0], bottom - BAR, gate[1], bottom)
+        rect("POLY", x - 0.795, bottom - BAR - 0.165, x + 0.795, bottom - BAR + 0.165)
+        gate_contact(x, bottom - BAR)
+        mcon(x, bottom - BAR)
+        hline("MET1", x - 0.145, x + 1.78, bottom - BAR, 0.33)
+        via1(x + 1.65, bottom - BAR)
+        lanes.append((stage["ga"], x + 1.65, bottom - BAR))
+
+        lane_up(x - 0.96, stage["da"])
+        lane_up(x, stage["db"])
+        lane_up(x + 0.96, stage["da"])
+
+    return lanes, centres[-1] + 0.165
+
+
+# Node capacitors
+
+CAP_GAP = 1.8       # capm to capm between rows
+LANE_PITCH = 0.8
+
+
+def capacitors(x0, y0):
+    """2 x 4 MIMs over one vdd met3 plate. Returns [(net, x, y)] of each met4 lane's top end,
+    the lanes' x and the right edge of the capm."""
+    lanes = []
+    gap_left = x0 + CAP_SIDE + 0.6
+    lane_x = {}
+    for row in range(4):
+        lane_x[(row, 0)] = snap(gap_left + 0.2 + LANE_PITCH * row)
+        lane_x[(row, 1)] = snap(gap_left + 0.2 + LANE_PITCH * (7 - row))
+    right_x0 = snap(gap_left + 0.2 + LANE_PITCH * 7 + 0.8)
+    for row, pair in enumerate(CAPACITORS):
+        yb = y0 + row * (CAP_SIDE + CAP_GAP)
+        middle = yb + CAP_SIDE / 2
+        for side, (net, xb) in enumerate(zip(pair, (x0, right_x0))):
+            rect("CAPM", xb, yb, xb + CAP_SIDE, yb + CAP_SIDE)
+            rect("MET4", xb, yb, xb + CAP_SIDE, yb + CAP_SIDE)
+            for vx in spread(xb + 0.5, xb + CAP_SIDE - 0.5, 0.2, 2.0):
+                for vy in spread(yb + 0.5, yb + CAP_SIDE - 0.5, 0.2, 2.0):
+                    square("VIA3", vx, vy, 0.2)
+            lx = lane_x[(row, side)]
+            if side == 0:
+                rect("MET4", xb + CAP_SIDE, middle - 1.0, lx + 0.2, middle + 1.0)
+            else:
+                rect("MET4", lx - 0.2, middle - 1.0, xb, middle + 1.0)
+            lanes.append((net, lx, middle + 1.0))
+    return lanes, right_x0 + CAP_SIDE
+
+
+def main():
+    vias, right, top, rail = load_array()
+    base = top + 2.4
+    lines, last = switch_block(vias, right, base)
+
+    # vdd: spine through the switch block down to the array rail
+    vline("MET1", VDD_SPINE, rail[0], base + WELL_TAPS[-1] + 0.165, 0.33)
+    rect("NWELL", INVERTER_X[0] - 1.3, base, last + 2.0, base + WELL_TOP)
+
+    vss_x = -10.5
+    inverters(base, lines, vss_x)
+    for bit, line in enumerate(lines):
+        hline("LI", INVERTER_X[bit] + 0.155, last + 0.165, line, 0.17)
+
+    # Channel, pairs and tails
+    channel_top = -1.6
+    track_y = {net: snap(channel_top - 0.8 * index) for index, net in enumerate(CHANNEL)}
+    tail_bottom = -18.4
+    vss_rail = tail_bottom - 1.5
+    pair_lanes, row_right = pairs_and_tails(24.0, tail_bottom, vss_rail)
+    tap_strip("p", vss_x - 0.25, row_right + 0.5, vss_rail)
+    vline("MET1", vss_x, vss_rail, base - 1.6, 0.5)
+    label("MET1", "vss", vss_x, vss_rail)
+
+    # MIM plate on vdd, joined to the array rail
+    cap_x0, cap_y0 = 24.0, 1.5
+    plate_x0 = cap_x0 - 1.4
+    cap_lanes, cap_right = capacitors(cap_x0, cap_y0)
+    rect("MET3", plate_x0, -0.6, cap_right + 1.4, rail[1])
+    rect("MET1", right - RPM_MARGIN, rail[0], plate_x0 + 1.0, rail[1])
+    rail_middle = snap((rail[0] + rail[1]) / 2)
+    via1(plate_x0 + 0.6, rail_middle)
+    via2(plate_x0 + 0.6, rail_middle)
+    label("MET1", "vdd", column_x(5), rail_middle)
+
+    # Tracks: array outputs from above on met2, pair lanes from below on met2, MIM lanes on met4
+    users = {net: [] for net in CHANNEL}
+    for column, kind in enumerate(COLUMNS):
+        if kind != "dummy":
+            x, y = vias[(kind, "out")]
+            net = NODES[kind]
+            vline("MET2", x, track_y[net], y, 0.14)
+            via2(x, track_y[net])
+            users[net].append(x)
+    for net, x, y in pair_lanes:
+        if net == "vdd":
+            vline("MET2", x, y, -0.3, 0.2)
+            via2(x, -0.3)
+            continue
+        vline("MET2", x, y, track_y[net], 0.2)
+        via2(x, track_y[net])
+        users[net].append(x)
+    for net, x, y in cap_lanes:
+        vline("MET4", x, track_y[net], y, 0.4)
+        via3(x, track_y[net])
+        users[net].append(x)
+    for net, xs in users.items():
+        hline("MET3", min(xs) - 0.3, max(xs) + 0.3, track_y[net], 0.3)
+        if net in ("outp", "outn", "rep"):
+            label("MET3", net, min(xs), track_y[net])
+
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library("whirl_core", unit=1e-6, precision=1e-9)
+    library.add(cell)
+    library.write_gds(OUTPUT)
+    print(f"{OUTPUT.relative_to(ROOT)}: {len(cell.polygons)} shapes")
+
+
+if __name__ == "__main__":
+    main()
