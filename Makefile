@@ -14,7 +14,7 @@ test:
 	$(PYTHON) -m pytest tests -q
 
 # Every configuration is run whole, so one that fails does not hide the next.
-signoff:
+signoff: build/gds/whirl_core.gds
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status

@@ -48,8 +48,10 @@ STAGES = {
 # Pair row and tail row, left to right
 PAIR_ORDER = [1, 2, "rep", 3, 4]
 
-# Routing channel under the array, one met3 track a ring node
-CHANNEL = ["p1", "n1", "p2", "n2", "p3", "n3", "outp", "outn", "rep"]
+# Routing channel under the array, one met3 track a ring node. The two nodes of a stage are
+# kept apart, since coupling between them counts twice.
+CHANNEL = ["rep", "p1", "p2", "p3", "outp", "n1", "n2", "n3", "outn"]
+TRACK_PITCH = 1.6
 
 
 def tech_layers():
@@ -533,35 +535,34 @@ def pairs_and_tails(x0, tail_bottom, vss_rail):
 # Node capacitors
 
 CAP_GAP = 1.8       # capm to capm between rows
-LANE_PITCH = 0.8
+CAP_COLUMN_GAP = 11.0  # room for the n lanes
+LANE_PITCH = 2.5    # wide, so neighbouring nodes couple little
+PLATE_MARGIN = 0.3  # met3 plate beyond the capm
 
 
 def capacitors(x0, y0):
-    """2 x 4 MIMs over one vdd met3 plate. Returns [(net, x, y)] of each met4 lane's top end,
-    the lanes' x and the right edge of the capm."""
+    """2 x 4 MIMs, p nodes in the left column and n nodes in the right. Each top plate is
+    contacted by four via3 under a small met4 pad at its left edge, joined to the node's lane
+    left of its column. Returns [(net, x, y)] of each lane's top end and the x span of each
+    column's capm."""
     lanes = []
-    gap_left = x0 + CAP_SIDE + 0.6
-    lane_x = {}
-    for row in range(4):
-        lane_x[(row, 0)] = snap(gap_left + 0.2 + LANE_PITCH * row)
-        lane_x[(row, 1)] = snap(gap_left + 0.2 + LANE_PITCH * (7 - row))
-    right_x0 = snap(gap_left + 0.2 + LANE_PITCH * 7 + 0.8)
+    right_x0 = snap(x0 + CAP_SIDE + CAP_COLUMN_GAP)
+    right_x1 = right_x0 + CAP_SIDE
     for row, pair in enumerate(CAPACITORS):
         yb = y0 + row * (CAP_SIDE + CAP_GAP)
-        middle = yb + CAP_SIDE / 2
+        middle = snap(yb + CAP_SIDE / 2)
         for side, (net, xb) in enumerate(zip(pair, (x0, right_x0))):
             rect("CAPM", xb, yb, xb + CAP_SIDE, yb + CAP_SIDE)
-            rect("MET4", xb, yb, xb + CAP_SIDE, yb + CAP_SIDE)
-            for vx in spread(xb + 0.5, xb + CAP_SIDE - 0.5, 0.2, 2.0):
-                for vy in spread(yb + 0.5, yb + CAP_SIDE - 0.5, 0.2, 2.0):
+            # Magic counts met4 over the capm against the met3 plate, though the capm shields it,
+            # so the top plate carries met4 only where its vias are.
+            for vx in (xb + 0.5, xb + 1.1):
+                for vy in (middle - 0.3, middle + 0.3):
                     square("VIA3", vx, vy, 0.2)
-            lx = lane_x[(row, side)]
-            if side == 0:
-                rect("MET4", xb + CAP_SIDE, middle - 1.0, lx + 0.2, middle + 1.0)
-            else:
-                rect("MET4", lx - 0.2, middle - 1.0, xb, middle + 1.0)
-            lanes.append((net, lx, middle + 1.0))
-    return lanes, right_x0 + CAP_SIDE
+            # the lowest row's lane nearest its column, so no strip crosses a lane
+            lx = snap(xb - 1.2 - LANE_PITCH * row)
+            rect("MET4", lx - 0.2, middle - 0.5, xb + 1.4, middle + 0.5)
+            lanes.append((net, lx, middle + 0.5))
+    return lanes, [(x0, x0 + CAP_SIDE), (right_x0, right_x1)]
 
 
 def main():
@@ -580,8 +581,8 @@ def main():
 
     # Channel, pairs and tails
     channel_top = -1.6
-    track_y = {net: snap(channel_top - 0.8 * index) for index, net in enumerate(CHANNEL)}
-    tail_bottom = -18.4
+    track_y = {net: snap(channel_top - TRACK_PITCH * index) for index, net in enumerate(CHANNEL)}
+    tail_bottom = snap(min(track_y.values()) - 0.5 - LANE_VIA - PAIR_WIDTH - PAIR_ABOVE_TAIL)
     vss_rail = tail_bottom - 1.5
     pair_lanes, row_right = pairs_and_tails(24.0, tail_bottom, vss_rail)
     tap_strip("p", vss_x - 0.25, row_right + 0.5, vss_rail)
@@ -589,14 +590,18 @@ def main():
     label("MET1", "vss", vss_x, vss_rail)
 
     # MIM plate on vdd, joined to the array rail
-    cap_x0, cap_y0 = 24.0, 1.5
-    plate_x0 = cap_x0 - 1.4
-    cap_lanes, cap_right = capacitors(cap_x0, cap_y0)
-    rect("MET3", plate_x0, -0.6, cap_right + 1.4, rail[1])
-    rect("MET1", right - RPM_MARGIN, rail[0], plate_x0 + 1.0, rail[1])
+    cap_x0, cap_y0 = 30.0, 1.5
+    plate_x0 = cap_x0 - PLATE_MARGIN
+    cap_lanes, columns = capacitors(cap_x0, cap_y0)
+    # one plate a column, so the n lanes between them run over the field, bridged above the top row
+    for x0, x1 in columns:
+        rect("MET3", x0 - PLATE_MARGIN, -0.6, x1 + PLATE_MARGIN, rail[1])
+    bridge = cap_y0 + 4 * CAP_SIDE + 3 * CAP_GAP + 1.5
+    rect("MET3", columns[0][1], bridge, columns[1][0], rail[1])
+    rect("MET1", right - RPM_MARGIN, rail[0], plate_x0 + 0.7, rail[1])
     rail_middle = snap((rail[0] + rail[1]) / 2)
-    via1(plate_x0 + 0.6, rail_middle)
-    via2(plate_x0 + 0.6, rail_middle)
+    via1(plate_x0 + 0.4, rail_middle)
+    via2(plate_x0 + 0.4, rail_middle)
     label("MET1", "vdd", column_x(5), rail_middle)
 
     # Tracks: array outputs from above on met2, pair lanes from below on met2, MIM lanes on met4
