@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: osc check test signoff tables crossings layout clean
+.PHONY: osc check test signoff tables crossings layout plot clean
 
-osc:
+osc: build/gds/whirl_core.gds
 	signoff sim signoff/whirl.toml osc --corner tt --samples 0 --out build/osc
 
 check: test signoff
@@ -23,6 +23,9 @@ layout: build/gds/whirl_core.gds
 
 build/gds/whirl_core.gds: layout/whirl_core.py cells/whirl_load.spice
 	$(PYTHON) layout/whirl_core.py
+
+plot: build/gds/whirl_core.gds
+	$(PYTHON) layout/plot_core.py
 
 tables:
 	$(PYTHON) sizing/sweep_mos.py
