@@ -48,8 +48,14 @@ res and cap high), ff (1.98 V, 125 C, res and cap low), sf and fs (1.8 V, 27 C).
 
 Under mismatch at tt (30 fixed-seed samples) the frequency sigma is 0.25 % of the mean,
 against the specification's 1 %. The trim search runs at 1.8 V and 27 C at each corner,
-so its column shows the process and the passives alone. The model, the drawn core and the
-datasheet are not built yet, and `signoff/pending` lists them with every other open item.
+so its column shows the process and the passives alone.
+
+whirl_core is now drawn, and `signoff/whirl.toml` simulates its extracted netlist in place
+of the schematic. On it the osc bench runs at 10.180 MHz with a duty cycle of 48.9 % at tt
+(`signoff sim signoff/whirl.toml osc --corner tt --samples 0`). The table above was not
+rerun on the extracted core. The document Layout of whirl_core gives the floorplan and the
+drc, lvs and extraction results. The model and the datasheet are not built yet, and
+`signoff/pending` lists them with every other open item.
 
 ## Use
 
