@@ -35,7 +35,7 @@ NODES = {"1p": "p1", "2p": "p2", "3p": "p3", "4p": "outp",
 
 # Node capacitors by row, p side left and n side right
 CAPACITORS = [("p1", "n1"), ("p2", "n2"), ("p3", "n3"), ("outp", "outn")]
-CAP_SIDE = 21.7
+CAP_SIDE = 21.7  # LVS holds it to the schematic
 
 # Stage k: pair A has gate inp and drain outn, pair B gate inn and drain outp.
 # The last stage wraps crossed into the first.
@@ -300,7 +300,7 @@ WELL_TOP = 34.3
 VDD_SPINE = 1.4
 
 
-def switch_block(vias, right, base):
+def switch_block(vias, base):
     """Four switches a load, each row one bit across all nine loads. Returns the gate line heights."""
     lines = [base + y for y in GATE_LINES]
     ends = {}
@@ -315,7 +315,7 @@ def switch_block(vias, right, base):
                 centres, gates = fingers("p", x - 0.405, y0, width, nets)
                 for centre, net in zip(centres, nets):
                     track = x + TRACK[net]
-                    low, high = region_metal(centre, y0, y0 + width)
+                    region_metal(centre, y0, y0 + width)
                     rect("MET1", min(centre - 0.115, track - 0.13), middle - 0.165,
                          max(centre + 0.115, track + 0.13), middle + 0.165)
                     via1(track, middle)
@@ -327,7 +327,7 @@ def switch_block(vias, right, base):
 
             # bit 3: two fingers a row, vdd at both ends, tap3 in the middle
             centres, gates = fingers("p", x - 0.645, y0, width, nets)
-            low, high = region_metal(x, y0, y0 + width)
+            region_metal(x, y0, y0 + width)
             via1(x, middle)
             ends[(kind, "tap3")] = middle
             line = lines[3]
@@ -568,7 +568,7 @@ def capacitors(x0, y0):
 def main():
     vias, right, top, rail = load_array()
     base = top + 2.4
-    lines, last = switch_block(vias, right, base)
+    lines, last = switch_block(vias, base)
 
     # vdd: spine through the switch block down to the array rail
     vline("MET1", VDD_SPINE, rail[0], base + WELL_TAPS[-1] + 0.165, 0.33)

@@ -52,9 +52,14 @@ so its column shows the process and the passives alone.
 
 whirl_core is now drawn, and `signoff/whirl.toml` simulates its extracted netlist in place
 of the schematic. On it the osc bench runs at 10.180 MHz with a duty cycle of 48.9 % at tt
-(`signoff sim signoff/whirl.toml osc --corner tt --samples 0`). The table above was not
-rerun on the extracted core. The document Layout of whirl_core gives the floorplan and the
-drc, lvs and extraction results. The model and the datasheet are not built yet, and
+(`signoff sim signoff/whirl.toml osc --corner tt --samples 0`), against 10.468 MHz on the
+schematic with no wire loads. The table above was not rerun on the extracted core. A full
+`signoff run signoff/whirl.toml` on it misses two rows. The error after trim reaches
+2.04 % at sf, 2.00 % at tt and 1.94 % at fs, since code 8 now lands about half a trim step
+from 10.44 MHz. The duty cycle under mismatch falls to 44.79 % in one of the 30 samples,
+and the schematic core misses that row as well, at 44.85 %
+(`signoff sim signoff/whirl.toml osc --corner tt --schematic --samples 30`). The document
+Layout of whirl_core gives the floorplan and the drc, lvs and extraction results. The model and the datasheet are not built yet, and
 `signoff/pending` lists them with every other open item.
 
 ## Use

@@ -69,3 +69,7 @@ and the extracted core comes from the resistor model. Magic writes each drawn st
 res_high_po_1p41, and the five strips of one load at code 8 read 19.75 kOhm in that model
 against 19.41 kOhm in the generic res_high_po that the schematic uses, 1.8 % more (an
 operating point at tt and 27 C with 1 V across each chain).
+
+In a full `signoff run signoff/whirl.toml` on the extracted core, the error after trim
+reaches 2.04 % at sf against its limit of 2 %. Code 8 now lands about half a trim step from
+10.44 MHz, so the untrimmed frequency needs re-centring on the drawn core.
