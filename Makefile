@@ -21,7 +21,7 @@ signoff: build/gds/whirl_core.gds
 
 layout: build/gds/whirl_core.gds
 
-build/gds/whirl_core.gds: layout/whirl_core.py cells/whirl_load.spice
+build/gds/whirl_core.gds: layout/whirl_core.py cells/whirl_load.spice cells/whirl_stage.spice
 	$(PYTHON) layout/whirl_core.py
 
 plot: build/gds/whirl_core.gds

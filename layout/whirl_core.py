@@ -35,7 +35,19 @@ NODES = {"1p": "p1", "2p": "p2", "3p": "p3", "4p": "outp",
 
 # Node capacitors by row, p side left and n side right
 CAPACITORS = [("p1", "n1"), ("p2", "n2"), ("p3", "n3"), ("outp", "outn")]
-CAP_SIDE = 21.7  # LVS holds it to the schematic
+
+
+def node_capacitor_side():
+    """Side of the square node MIM (um), read from the schematic, which LVS holds it to."""
+    text = (ROOT / "cells/whirl_stage.spice").read_text()
+    found = re.findall(r"^xcap_[pn]\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+w=([\d.]+)\s+l=([\d.]+)", text, re.M)
+    sides = {float(value) for pair in found for value in pair}
+    if len(found) != 2 or len(sides) != 1:
+        raise SystemExit(f"whirl_stage.spice: expected two square cap_mim_m3_1 of one size, found {found}")
+    return sides.pop()
+
+
+CAP_SIDE = node_capacitor_side()
 
 # Stage k: pair A has gate inp and drain outn, pair B gate inn and drain outp.
 # The last stage wraps crossed into the first.
