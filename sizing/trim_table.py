@@ -117,12 +117,37 @@ def header(title, corner):
     return [f"* {title}", *library_lines(corner), option, f".temp {TEMPERATURE}", f".param vdd={VDD}"]
 
 
+def extracted_top(core, folder):
+    """A copy of whirl_top that takes the extracted core in place of the schematic one."""
+    top = ROOT / "cells" / "whirl_top.spice"
+    lines = []
+    for line in top.read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match and Path(match[2]).name == "whirl_core.spice":
+            line = f'{match[1]}"{core}"{match[3]}'
+        elif match and not Path(match[2]).is_absolute():
+            line = f'{match[1]}"{top.parent / match[2]}"{match[3]}'
+        lines.append(line)
+    if not any(str(core) in line for line in lines):
+        raise TrimTableError(f"{top} does not include whirl_core.spice, so the extracted core has no place")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "whirl_top_extracted.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# Set by --core
+TOP_OVERRIDE = None
+
+
 def rooted(line):
     # osc.sp names its files from the project's root, and ngspice runs elsewhere
     match = INCLUDE.match(line)
     if not match or Path(match[2]).is_absolute():
         return line
     path = ROOT / match[2]
+    if TOP_OVERRIDE and path == ROOT / "cells" / "whirl_top.spice":
+        return f'{match[1]}"{TOP_OVERRIDE}"{match[3]}'
     if not path.is_file():
         raise TrimTableError(f"{OSC_DECK} includes {match[2]}, which is not in {ROOT}")
     return f'{match[1]}"{path}"{match[3]}'
@@ -268,8 +293,12 @@ def summary(corner, resistances, freqs):
     print(f"nearest {TARGET_MHZ} MHz: code {best}, {freqs[best]:.4f} MHz, {error:+.3f} %")
 
 
+# Files outside the project that the decks read
+PROJECT_EXTRA = []
+
+
 def project_files():
-    return sorted([*ROOT.glob("cells/*.spice"), *ROOT.glob("benches/*.spice"), OSC_DECK, CONFIG])
+    return sorted([*ROOT.glob("cells/*.spice"), *ROOT.glob("benches/*.spice"), OSC_DECK, CONFIG, *PROJECT_EXTRA])
 
 
 def fingerprints():
@@ -280,11 +309,27 @@ def main():
     parser = argparse.ArgumentParser(description="Load resistance and whole-circuit frequency at every trim code.")
     parser.add_argument("--run-dir", type=Path, help="folder for decks, logs and waveforms (default: a new temporary folder)")
     parser.add_argument("--corner", choices=tuple(CORNERS), default="tt", help="process corner (default: tt)")
+    parser.add_argument("--core", type=Path, help="extracted whirl_core netlist to simulate in place of the schematic core")
     arguments = parser.parse_args()
     corner = arguments.corner
     run_dir = (arguments.run_dir or Path(tempfile.mkdtemp(prefix="trim_table_"))).resolve() / corner
     run_dir.mkdir(parents=True, exist_ok=True)
     started = time.monotonic()
+
+    global TOP_OVERRIDE
+    suffix = ""
+    if arguments.core:
+        core = arguments.core.resolve()
+        if not core.is_file():
+            print(f"trim_table: {core} does not exist", file=sys.stderr)
+            return 1
+        try:
+            TOP_OVERRIDE = extracted_top(core, run_dir)
+        except TrimTableError as error:
+            print(f"trim_table: {error}", file=sys.stderr)
+            return 1
+        PROJECT_EXTRA.append(core)
+        suffix = "_extracted"
 
     # The decks read the cells while they run, so an edit of the work tree
     # during the runs would mix two circuits in one table.
@@ -300,7 +345,7 @@ def main():
         print(f"trim_table: {error}", file=sys.stderr)
         return 1
 
-    table = TABLES / f"trim_steps_{corner}.csv"
+    table = TABLES / f"trim_steps_{corner}{suffix}.csv"
     write_table(table, table_rows(resistances, freqs))
     print(f"wrote {table.relative_to(ROOT)} from the runs in {run_dir}")
     for row in table_rows(resistances, freqs):
