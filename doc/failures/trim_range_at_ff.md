@@ -18,7 +18,7 @@ hand estimate, because their sources sit below vdd. Bit 0 removed 718 ohm instea
 
 The unit was raised to 890 ohm (4.45 %), and each segment was recomputed from the
 on-resistance that the first trim table measured (1376, 983, 607 and 141 ohm for bits 0
-to 3). Code 0 now gives 1.356 times R_L(8) and code 15 gives 0.69. The unit was placed so
+to 3). Code 0 now gives 1.356 times R_L(8) and code 15 gives 0.68. The unit was placed so
 that ff lands near code 0 and ss near code 13, since the steps near code 13 are about
 5.5 % and half a step there would otherwise exceed 2 %.
 
