@@ -16,51 +16,51 @@ The removals are the differences between code 0 and codes 1, 2, 4 and 8 in the s
 
 ## Need at the corners
 
-The trim row runs every corner at 1.8 V and 27 C. There the fast corner runs at 14.013 MHz at code 8 (34.2 % fast) and the slow corner at 8.058 MHz (22.8 % slow). Interpolating in log between the two codes that bracket 10.44 MHz in each search, the fast corner needs R_L at 1.348 times that of code 8 and the slow corner at 0.769, a span of 1.75.
+The trim row runs every corner at 1.8 V and 27 C. On the extracted core the fast corner runs 32.4 % fast at code 8 and the slow corner 21.4 % slow (`signoff sim signoff/whirl.toml trim --corner tt,ss,ff,sf,fs -j 3`, the untrimmed figure of each search). The fast corner therefore needs about 1.32 times the frequency ratio that code 8 gives, and the slow corner about 1.27, a span of 1.69. On the schematic the same searches gave 34.2 % and 22.8 % (a span of 1.75), because the drawn wiring adds a fixed capacitance that does not follow the MIM corner.
 
-A trial load with a 3.6 % unit confirmed the fast end. Its code 0 reached 1.288 and left the fast corner 4.66 % fast, as the note "Trim span sized for a narrow need" records.
+A trial load with a 3.6 % unit, sized for a narrower need of 1.55, confirmed the fast end on the schematic. Its code 0 reached 1.288 and left the fast corner 4.66 % fast, as the note "Trim span sized for a narrow need" records.
 
 ## Placement
 
-Code 8 stays at the nominal R_L, so the steps above and below it follow from the unit alone. Binary segments give equal steps in ohms, so the relative step grows toward code 15 as u / R_L. The figures in this section are arithmetic on the need above, with ideal equal steps.
+Code 8 stays at the nominal R_L, so the steps above and below it follow from the unit alone. Binary segments give equal steps in ohms, so the relative step grows toward code 15 as u / R_L. In units of 4.45 % the fast corner needs about 7.3 steps below code 8 and the slow corner about 4.8 steps above it. The fast corner therefore lands near code 1 with code 0 to spare, and the slow corner between codes 12 and 13, where code 13 is picked and codes 14 and 15 are spare.
 
-Reaching 1.348 at code 0 takes eight units of at least 4.35 %. The slow corner must then land near a code, and code 13 reaches 0.769 at a unit of 4.6 %. The 4.45 % unit puts the fast corner at code 0 and the slow corner at code 13, each within 0.6 %, and leaves codes 14 and 15 beyond the slow corner.
-
-A spare code at the fast end would need code 1 at 1.348, a unit of 4.97 %, and a last step of 7.6 %. A largest step near 4 % needs steps equal in ratio rather than in ohms (4.4 % each over codes 1 to 14), a fifth bit, or the switched MIM section that the design review names as the fallback of its finding 2. A change of lengths alone cannot give it.
+With code 8 held, a smaller unit shortens the steps only by giving up the fast corner's spare code, and a spare code at each end with a largest step near 4 % is out of reach for equal steps in ohms. Even steps equal in ratio would need about 4.3 % from code 8 to code 1 and 4.5 % from code 8 to code 14. Getting there takes steps equal in ratio, a fifth bit, or the switched MIM section that the design review names as the fallback of its finding 2. The 4.45 % unit is kept, and the step goal stays open in the pending list.
 
 ## Step table
 
-The table comes from the schematic at tt, 1.8 V and 27 C, made by `python sizing/trim_table.py` (file `sizing/tables/trim_steps_tt.csv`). R_L is read with the load's output held 0.4 V below vdd, and the frequency from the whole circuit. The step is the rise in frequency from the code before.
+The table comes from the extracted core at tt, 1.8 V and 27 C, made by `python sizing/trim_table.py --core build/extracted/whirl_core.spice` after `make layout` and `signoff extract signoff/core.toml whirl_core` (file `sizing/tables/trim_steps_tt_extracted.csv`). The bias, op-amp and converter are schematics. R_L is read from the schematic load with its output held 0.4 V below vdd, and the frequency from the whole circuit. The step is the rise in frequency from the code before.
 
 | code | R_L (ohm) | R_L / R_L(8) | frequency (MHz) | step (%) |
 |---|---|---|---|---|
-| 0 | 27097.8 | 1.3562 | 7.6973 | |
-| 1 | 26216.6 | 1.3121 | 7.9392 | 3.14 |
-| 2 | 25326.4 | 1.2676 | 8.2132 | 3.45 |
-| 3 | 24442.8 | 1.2234 | 8.4932 | 3.41 |
-| 4 | 23543.6 | 1.1784 | 8.8318 | 3.99 |
-| 5 | 22651.4 | 1.1337 | 9.1623 | 3.74 |
-| 6 | 21758.3 | 1.0890 | 9.5311 | 4.03 |
-| 7 | 20862.0 | 1.0441 | 9.9201 | 4.08 |
-| 8 | 19980.0 | 1.0000 | 10.4070 | 4.91 |
-| 9 | 19068.3 | 0.9544 | 10.8861 | 4.60 |
-| 10 | 18166.0 | 0.9092 | 11.4199 | 4.90 |
-| 11 | 17246.2 | 0.8632 | 12.0069 | 5.14 |
-| 12 | 16379.5 | 0.8198 | 12.6447 | 5.31 |
-| 13 | 15445.3 | 0.7730 | 13.3827 | 5.84 |
-| 14 | 14535.1 | 0.7275 | 14.2018 | 6.12 |
-| 15 | 13587.0 | 0.6800 | 15.1582 | 6.73 |
+| 0 | 27097.8 | 1.3562 | 7.7096 | |
+| 1 | 26216.6 | 1.3121 | 7.9517 | 3.14 |
+| 2 | 25326.4 | 1.2676 | 8.2294 | 3.49 |
+| 3 | 24442.8 | 1.2234 | 8.5089 | 3.40 |
+| 4 | 23543.6 | 1.1784 | 8.8582 | 4.11 |
+| 5 | 22651.4 | 1.1337 | 9.1894 | 3.74 |
+| 6 | 21758.3 | 1.0890 | 9.5626 | 4.06 |
+| 7 | 20862.0 | 1.0441 | 9.9535 | 4.09 |
+| 8 | 19980.0 | 1.0000 | 10.4545 | 5.03 |
+| 9 | 19068.3 | 0.9544 | 10.9375 | 4.62 |
+| 10 | 18166.0 | 0.9092 | 11.4814 | 4.97 |
+| 11 | 17246.2 | 0.8632 | 12.0733 | 5.16 |
+| 12 | 16379.5 | 0.8198 | 12.7243 | 5.39 |
+| 13 | 15445.3 | 0.7730 | 13.4735 | 5.89 |
+| 14 | 14535.1 | 0.7275 | 14.3060 | 6.18 |
+| 15 | 13587.0 | 0.6800 | 15.2775 | 6.79 |
 
-The largest step is 6.73 %, from code 14 to 15, so a die between the corners can stay up to 3.37 % off after trim. Codes 14 and 15 lie beyond the slow corner, and over codes 0 to 13 the largest step is 5.84 % (code 12 to 13), a bound of 2.92 %.
+The largest step is 6.79 %, from code 14 to 15, so a die anywhere in the table's range can stay up to 3.40 % off after trim. The corners land between codes 1 and 13, and there the largest step is 5.89 % (code 12 to 13), a bound of 2.94 % for a die between the corners. Both exceed the 2 % that the design review aimed at, and the pending list carries the step goal.
+
+The schematic table (`python sizing/trim_table.py`, file `sizing/tables/trim_steps_tt.csv`) has the same steps within 0.1 point, with code 8 at 10.407 MHz on the earlier 21.7 um node capacitor.
 
 ## Trim row at five corners
 
-The runs below are from the schematic, made by `signoff sim signoff/whirl.toml trim --corner tt,ss,ff,sf,fs -j 2`. The error is the distance of the picked code's frequency from 10.44 MHz, against the specification's 2 %.
+The runs below are on the extracted core, made by `signoff sim signoff/whirl.toml trim --corner tt,ss,ff,sf,fs -j 3`. The error is the distance of the picked code's frequency from 10.44 MHz, against the specification's 2 %.
 
-| corner | code | frequency (MHz) | error (%) |
+| corner | code | untrimmed (%) | error after trim (%) |
 |---|---|---|---|
-| tt | 8 | 10.4070 | 0.32 |
-| ss | 13 | 10.3842 | 0.53 |
-| ff | 0 | 10.3784 | 0.59 |
-| sf | 8 | 10.4273 | 0.12 |
-| fs | 8 | 10.3872 | 0.51 |
+| tt | 8 | +0.14 | 0.14 |
+| ss | 13 | -21.41 | 1.44 |
+| ff | 1 | +32.44 | 0.80 |
+| sf | 8 | +0.39 | 0.39 |
+| fs | 8 | -0.12 | 0.12 |
