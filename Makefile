@@ -40,7 +40,7 @@ crossings:
 	mkdir -p build
 	-signoff sim sizing/crossings.toml osc loop startup --corner $(CROSSING_CORNERS) \
 	  --at vdd=1.62,1.98 --at temp=-40,125 --samples 0 -j $(JOBS) --out build/crossings > build/crossings.log 2>&1
-	$(PYTHON) -m whirl.crossings build/crossings.log doc/crossings.md
+	$(PYTHON) -m whirl.crossings build/crossings.log doc/crossings.md build/crossings/netlists
 
 clean:
 	rm -rf build spec .pytest_cache

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from whirl.crossings import CrossingError, markdown, netlists, parse, table
+from whirl.crossings import CrossingError, extracted, markdown, netlists, parse, table
 
 CASES = Path(__file__).parent / "cases"
 
@@ -78,3 +78,17 @@ def test_markdown_names_command():
     text = markdown(rows, "make crossings", netlists(lines()))
     assert "| ss | 1.62 | -40 | 8.100 | 47.30 |" in text
     assert "`make crossings`" in text
+
+
+def test_extracted_cells(tmp_path):
+    for name in ("whirl_bias.schematic.spice", "whirl_core.spice", "whirl_conv.schematic.spice"):
+        (tmp_path / name).write_text("*\n")
+    assert extracted(tmp_path) == ["whirl_core"]
+    rows = table(parse(lines()))
+    assert "Extracted from the layout: whirl_core." in markdown(rows, "make crossings", netlists(lines()), ["whirl_core"])
+    assert "Extracted" not in markdown(rows, "make crossings", netlists(lines()))
+
+
+def test_missing_netlist_folder_fails(tmp_path):
+    with pytest.raises(CrossingError, match="does not exist"):
+        extracted(tmp_path / "netlists")

@@ -118,7 +118,14 @@ def netlists(lines):
     return found[-1]
 
 
-def markdown(rows, command, simulated):
+def extracted(folder):
+    """Cells whose netlist in the run's folder came from a layout, which signoff names without .schematic."""
+    if not folder.is_dir():
+        raise CrossingError(f"{folder} does not exist")
+    return sorted(path.name[:-len(".spice")] for path in folder.glob("*.spice") if not path.name.endswith(".schematic.spice"))
+
+
+def markdown(rows, command, simulated, layouts=()):
     lines = [
         "| corner | vdd (V) | temp (C) | freq (MHz) | duty (%) | swing (% of vdd) | power (uW) | phase margin (deg) | op-amp pair VDS (V) | start-up ratio | misses |",
         "|---|---|---|---|---|---|---|---|---|---|---|",
@@ -134,20 +141,23 @@ def markdown(rows, command, simulated):
         f"{len(rows)} crossings. Duty runs from {min(duties):.2f} to {max(duties):.2f} %. "
         f"The table was written by `{command}`. The run simulated: {simulated}.",
     ]
+    if layouts:
+        lines[-1] += f" Extracted from the layout: {', '.join(layouts)}."
     return HEADER + "\n".join(lines) + "\n"
 
 
 def main(arguments):
-    if len(arguments) != 3:
-        sys.exit("usage: python3 -m whirl.crossings LOG OUTPUT")
+    if len(arguments) not in (3, 4):
+        sys.exit("usage: python3 -m whirl.crossings LOG OUTPUT [NETLIST_FOLDER]")
     log, output = Path(arguments[1]), Path(arguments[2])
     try:
         lines = log.read_text().splitlines()
         rows = table(parse(lines))
         simulated = netlists(lines)
+        layouts = extracted(Path(arguments[3])) if len(arguments) == 4 else ()
     except (OSError, CrossingError) as error:
         sys.exit(f"crossings: {error}")
-    output.write_text(markdown(rows, "make crossings", simulated))
+    output.write_text(markdown(rows, "make crossings", simulated, layouts))
     misses = sum(1 for row in rows if row[-1])
     print(f"crossings: {len(rows)} rows, {misses} with a miss, written to {output}")
 
