@@ -74,8 +74,9 @@ a table that the project runs.
 Departures from the plan
 ------------------------
 
-The first cut keeps the plan's blocks and operating point. Three sizes moved once the
-circuits were simulated, and none of them changes the architecture.
+The design keeps the plan's blocks and operating point. Three sizes moved once the
+circuits were simulated and drawn, and the converter gained an input stage. None of
+these changes the architecture.
 
 .. list-table::
    :header-rows: 1
@@ -86,9 +87,10 @@ circuits were simulated, and none of them changes the architecture.
      - Reason
    * - MIM per node
      - 18 to 21 um square
-     - 21.7 um square
+     - 21.4 um square
      - The four-stage ring gave k = 0.61, the hard-switching end of the bracket, so
-       the node needs 0.98 pF.
+       the node needs 0.98 pF. The side went from 21.7 to 21.4 um once the drawn
+       core added 13 to 20 fF of wiring to each node.
    * - Trim unit
      - about 4 % of R_L(8)
      - 4.45 % (890 ohm)
@@ -98,3 +100,64 @@ circuits were simulated, and none of them changes the architecture.
      - about 306 mV
      - A node does not settle within half a period (R_L C_N is 19.5 ns against 48 ns).
        The replica still sets the current for a 400 mV step.
+   * - Converter input
+     - symmetric OTA on the ring nodes
+     - source followers and MIM coupling ahead of the OTA
+     - The ring's offset between its outputs and the OTA's mirrors spread the duty
+       cycle by 2.08 points (finding 8 below).
+
+Review of the first cut
+-----------------------
+
+The first cut met every locked row on the schematic. A second review ran held-out cases
+on it (all sixteen trim codes, the crossings, 200 mismatch samples and a supply step) and
+found four faults that the drawn core would have frozen in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - 200 mismatch samples at tt gave a duty cycle of 48.96 % mean, sigma 2.08
+       points and a minimum of 42.16 %. The row passed only because it was judged at
+       nominal.
+     - high
+     - About half the spread was the ring's own offset between ``outp`` and ``outn``,
+       and most of the rest the converter's turn-around mirror. The converter now
+       follows each ring output and couples it through a MIM into its comparator, so
+       each side is compared about its own mean, and its mirrors are long. 200 samples
+       at tt gave 50.22 % mean, sigma 0.59 points, 48.63 to 51.54 % on the schematic.
+     - Project row ``duty_mismatch`` (30 fixed-seed samples at tt, every sample within
+       45 to 55 %) and the 200-sample record in "Converter duty under mismatch".
+   * - 9
+     - At ff, -40 C and 1.62 V the duty cycle was 45.54 %, half a point inside the
+       limit.
+     - medium
+     - The same repair. On the extracted core that crossing gives 49.74 %, and every
+       crossing lies within 48.84 to 51.23 %.
+     - The crossing table (``make crossings``), which flags any duty within 1.5 points
+       of the limit.
+   * - 10
+     - The codes spanned 1.356 to 0.680 of R_L(8), wider than the stated need of 0.806
+       to 1.253, with steps up to 6.7 %.
+     - medium
+     - The need was measured again at the trim row's own conditions. The corners need
+       1.32 and 0.79 of code 8's frequency on the extracted core (a span of 1.69, and
+       1.75 on the schematic), so the span is not wider than needed. A refit with a
+       3.6 % unit left ff 4.66 % fast and was dropped. The 4.45 % unit stays, and the
+       largest step is 6.79 % (5.89 % between the corners, a bound of 2.94 %), which
+       stays open in the pending list.
+     - Step table over sixteen codes on the extracted core and the row
+       ``trimmed_error`` at five corners, both in "Trim span of the load".
+   * - 11
+     - After a 0.5 us supply ramp one 62 ns period came at 0.63 us, before the clock
+       settled.
+     - low
+     - No change. A clock-ready output or a gated start is later work, and the
+       datasheet must state the settling time.
+     - The ``osc`` waveform after the ramp.
