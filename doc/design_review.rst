@@ -139,7 +139,7 @@ found four faults that the drawn core would have frozen in.
        limit.
      - medium
      - The same repair. On the extracted core that crossing gives 49.74 %, and every
-       crossing lies within 48.84 to 51.23 %.
+       crossing lies within 48.84 to 51.23 %, the lowest at sf, -40 C and 1.62 V.
      - The crossing table (``make crossings``), which flags any duty within 1.5 points
        of the limit.
    * - 10
@@ -147,10 +147,10 @@ found four faults that the drawn core would have frozen in.
        to 1.253, with steps up to 6.7 %.
      - medium
      - The need was measured again at the trim row's own conditions. The corners need
-       1.32 and 0.79 of code 8's frequency on the extracted core (a span of 1.69, and
+       R_L at about 1.33 and 0.79 of code 8 on the extracted core (a span of 1.68, and
        1.75 on the schematic), so the span is not wider than needed. A refit with a
        3.6 % unit left ff 4.66 % fast and was dropped. The 4.45 % unit stays, and the
-       largest step is 6.79 % (5.89 % between the corners, a bound of 2.94 %), which
+       largest step is 6.77 % (5.87 % between the corners, a bound of 2.94 %), which
        stays open in the pending list.
      - Step table over sixteen codes on the extracted core and the row
        ``trimmed_error`` at five corners, both in "Trim span of the load".
@@ -158,6 +158,9 @@ found four faults that the drawn core would have frozen in.
      - After a 0.5 us supply ramp one 62 ns period came at 0.63 us, before the clock
        settled.
      - low
-     - No change. A clock-ready output or a gated start is later work, and the
-       datasheet must state the settling time.
-     - The ``osc`` waveform after the ramp.
+     - No change aimed at it. With the AC-coupled converter of finding 8 the short
+       pulse is gone at tt. The first clock edge comes at 0.59 us and the first two
+       periods are 97.4 and 94.3 ns against 95.6 ns settled. A clock-ready output or a
+       gated start is later work, and the datasheet must state the settling time.
+     - The ``osc`` waveform after the ramp at tt, from ``signoff run
+       signoff/whirl.toml``, read edge by edge.

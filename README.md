@@ -30,51 +30,63 @@ small swing into a CMOS clock, and a static 4-bit code trims all nine loads toge
 
 ## Results
 
-Every figure below was made by `signoff run signoff/whirl.toml` on the schematic, with
-estimated wire loads and no layout. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C,
-res and cap high), ff (1.98 V, 125 C, res and cap low), sf and fs (1.8 V, 27 C).
+whirl_core is drawn (`make layout`), and every figure below comes from its extracted
+netlist (capacitance only) with the bias, op-amp and converter as schematics. The table
+was made by one `signoff run signoff/whirl.toml -j 5`. The corners are tt (1.8 V,
+27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 125 C, res and cap low), sf and
+fs (1.8 V, 27 C). The frequency and power away from tt are the osc bench's own figures,
+shown for reference.
 
 | figure | specification | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| frequency at code 8 (MHz) | 10.13 to 10.75 at tt | 10.407 | 8.419 | 13.079 | 10.427 | 10.387 |
-| supply spread, -40 C / 125 C (%) | at most 2 | 1.13 / 0.95 | 0.86 / 0.74 | 1.67 / 1.41 | 1.18 / 0.96 | 1.09 / 0.96 |
-| temperature spread (%) | at most 20 (stretch 8) | 12.6 | 13.5 | 11.2 | 12.5 | 12.7 |
-| error after trim (%) and code | at most 2 | 0.32 at 8 | 0.53 at 13 | 0.59 at 0 | 0.12 at 8 | 0.51 at 8 |
-| duty cycle (%) | 45 to 55 | 48.9 | 47.9 | 49.3 | 48.7 | 49.1 |
-| output swing (% of vdd) | at least 90 | 101.9 | 102.6 | 102.0 | 102.1 | 102.1 |
-| supply power (uW) | at most 350 at tt | 256.8 | 188.9 | 383.1 | 256.1 | 257.6 |
-| loop phase margin, worst of codes 0, 8, 15 (deg) | at least 45 | 71.5 | 67.4 | 79.3 | 71.2 | 71.9 |
+| frequency at code 8 (MHz) | 10.13 to 10.75 at tt | 10.464 | 8.566 | 12.775 | 10.491 | 10.437 |
+| supply spread, -40 C / 125 C (%) | at most 2 | 0.88 / 0.83 | 0.77 / 0.71 | 1.07 / 0.99 | 0.94 / 0.84 | 0.85 / 0.84 |
+| temperature spread (%) | at most 20 (stretch 8) | 13.1 | 13.0 | 12.9 | 13.0 | 13.1 |
+| error after trim (%) and code | at most 2 | 0.23 at 8 | 1.49 at 13 | 0.92 at 1 | 0.49 at 8 | 0.03 at 8 |
+| duty cycle (%) | 45 to 55 | 50.2 | 49.7 | 50.9 | 49.9 | 50.6 |
+| output swing (% of vdd) | at least 90 | 102.1 | 102.8 | 102.1 | 101.1 | 102.1 |
+| supply power (uW) | at most 350 at tt | 275.7 | 205.9 | 385.9 | 275.9 | 275.6 |
+| loop phase margin, worst of codes 0, 8, 15 (deg) | at least 45 | 70.0 | 66.1 | 77.7 | 69.7 | 70.4 |
 | bias start-up ratio, 1 us and 1 ms ramps | 0.95 to 1.05 | 1.000 | 0.9997 | 1.000 | 1.000 | 1.000 |
 
-Under mismatch at tt (30 fixed-seed samples) the frequency sigma is 0.25 % of the mean,
-against the specification's 1 %. The trim search runs at 1.8 V and 27 C at each corner,
-so its column shows the process and the passives alone.
+Under mismatch at tt (30 fixed-seed samples, same run) the frequency sigma is 0.31 % of
+the mean, against the specification's 1 %, and the duty cycle runs from 48.99 to 51.24 %
+(the project's row `duty_mismatch`, 45 to 55 %). The trim search runs at 1.8 V and 27 C at
+each corner, so its column shows the process and the passives alone. The temperature
+spread misses only the stretch goal of 8 %.
 
-whirl_core is now drawn, and `signoff/whirl.toml` simulates its extracted netlist in place
-of the schematic. On it the osc bench runs at 10.180 MHz with a duty cycle of 48.9 % at tt
-(`signoff sim signoff/whirl.toml osc --corner tt --samples 0`), against 10.468 MHz on the
-schematic with no wire loads. The table above was not rerun on the extracted core. A full
-`signoff run signoff/whirl.toml` on it misses two rows. The error after trim reaches
-2.04 % at sf, 2.00 % at tt and 1.94 % at fs, since code 8 now lands about half a trim step
-from 10.44 MHz. The duty cycle under mismatch falls to 44.79 % in one of the 30 samples,
-and the schematic core misses that row as well, at 44.85 %
-(`signoff sim signoff/whirl.toml osc --corner tt --schematic --samples 30`). The document
-Layout of whirl_core gives the floorplan and the drc, lvs and extraction results. The model and the datasheet are not built yet, and
-`signoff/pending` lists them with every other open item.
+| drawn core | figure | run |
+|---|---|---|
+| area (whirl_core.area_um2) | 19049 um2 | `signoff run signoff/core.toml` |
+| wiring capacitance (whirl_core.wiring_fF) | 776.2 fF | `signoff run signoff/core.toml` |
+| frequency at tt, extracted core (freq_typ) | 10.4635 MHz | `signoff run signoff/core.toml` |
+| drc (Magic and KLayout), lvs (netgen), pex | pass | `signoff run signoff/core.toml` |
+
+More figures stand in doc/. "Converter duty under mismatch" has a 200-sample record on the
+schematic (duty sigma 0.59 points). "Crossing runs" has osc, loop and startup at 24
+crossings on the extracted core (`make crossings`). "Trim span of the load" has the step
+table over all sixteen codes. "Layout of whirl_core" gives the floorplan and the matching.
+The model and the datasheet are not built yet, and `signoff/pending` lists them with
+every other open item.
 
 ## Use
 
-`make osc` runs the whole oscillator at tt and prints its frequency, duty cycle, swing
-and power. `make check` is the test command. It runs the pytest cases of the measurement
-code, then `signoff run` on every configuration in `signoff/`, and prints
-`signoff/pending`. A full run took 5.5 minutes on 8 cores.
+`make layout` writes the drawn core to `build/gds/whirl_core.gds`, and `make plot` draws
+`doc/whirl_core.png` from it. `make osc` runs the whole oscillator at tt and prints its
+frequency, duty cycle, swing and power. `make check` is the test command. It runs the
+pytest cases of the measurement code, draws the core, then runs `signoff run` on every
+configuration in `signoff/` (`whirl.toml` for the locked rows, `core.toml` for the drawn
+core's drc, lvs and extraction), and prints `signoff/pending`. A full `.ci/run` took
+CI_MINUTES minutes on 8 cores.
 
-`make tables` rebuilds the sizing tables in `sizing/tables/` from the kit. CI does not.
+`make tables` rebuilds the sizing tables in `sizing/tables/` from the kit, and
+`make crossings` writes the crossing table. CI runs neither.
 
 ## Tools
 
-The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3.11 with numpy
-and pytest, and `signoff`, the project's sign-off command. Only the last line of a
+The project needs ngspice 45, Magic, netgen and KLayout, the sky130A kit under
+`$PDK_ROOT`, Python 3.11 with numpy, matplotlib, pytest and gdstk, patch, and `signoff`,
+the project's sign-off command. Only the last line of a
 `signoff run` decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in `signoff/pending`.
 
@@ -86,4 +98,5 @@ failing item stands in `signoff/pending`.
 | sizing/ | sweeps of the kit into gm/ID, delay and trim tables, and the tables |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest cases, with their inputs in tests/cases/ |
-| doc/ | the design review table, block notes and design failure notes |
+| layout/ | the gdstk script of the drawn core and its plot |
+| doc/ | the design review table, block notes, the layout and design failure notes |

@@ -33,7 +33,7 @@ is a short vertical lane into its track.
 | loads | Eleven columns, ordered dummy 1p 2p 3p 4p rep 4n 3n 2n 1n dummy, so each stage's two loads mirror about the replica's load. One row for each segment, every strip 1.41 um wide. The dummy columns have every head on vdd. |
 | input pairs | Each stage is one diffusion in ABBA order with two fingers of 3 um for each 6 um device, the drains of A outermost. The replica's device is two fingers of 3 um with its tail in the middle. A dummy device with every terminal on vss ends the row at each side. |
 | tails | One diffusion for all five tails in the pair row's order, each tail two fingers of 4 um at 2 um length, with a dummy gate on vss at each end. The gates share one poly bar on vtail. |
-| node capacitors | Eight 21.7 x 21.7 um MIMs over one met3 plate on vdd for each column. Row k holds the two nodes of stage k. |
+| node capacitors | Eight 21.4 x 21.4 um MIMs over one met3 plate on vdd for each column. Row k holds the two nodes of stage k. |
 | trim switches | Each bit is one row, so all nine loads see the same switch in the same place. Bit 3 is two rows of two 6 um fingers. |
 
 LVS drops the shorted dummies, four MOS devices and the twelve strips of the two dummy
@@ -55,12 +55,12 @@ its row names another run.
 |---|---|
 | drc, Magic full rules and the KLayout deck | no errors |
 | lvs | the circuits match uniquely |
-| pex | netlist written, 777.6 fF of wiring capacitance (whirl_core.wiring_fF) |
-| area (whirl_core.area_um2) | 19169 um2, 95.6 x 200.6 um |
-| freq_typ on the extracted core | 10.180 MHz, against 10.1268 to 10.7532 |
+| pex | netlist written, 776.2 fF of wiring capacitance (whirl_core.wiring_fF) |
+| area (whirl_core.area_um2) | 19049 um2 |
+| freq_typ on the extracted core | 10.4635 MHz, against 10.1268 to 10.7532 |
 | fault layout_missing_via | caught by lvs |
-| frequency and duty with the extracted core, `signoff sim signoff/whirl.toml osc --corner tt --samples 0` | 10.180 MHz, 48.89 % |
-| frequency with the schematic core and no wire loads, `signoff sim signoff/core.toml osc --corner tt --schematic --samples 0` | 10.468 MHz |
+| frequency and duty with the extracted core, `signoff run signoff/whirl.toml` | 10.4643 MHz, 50.19 % |
+| frequency with the schematic core and no wire loads, `signoff sim signoff/core.toml osc --corner tt --schematic --samples 0` | 10.764 MHz |
 
 The extracted wiring adds 13 to 20 fF to each ring node, from `signoff extract
 signoff/core.toml whirl_core`. About a third of that couples to the nodes of the previous
@@ -70,6 +70,6 @@ res_high_po_1p41, and the five strips of one load at code 8 read 19.75 kOhm in t
 against 19.41 kOhm in the generic res_high_po that the schematic uses, 1.8 % more (an
 operating point at tt and 27 C with 1 V across each chain).
 
-In a full `signoff run signoff/whirl.toml` on the extracted core, the error after trim
-reaches 2.04 % at sf against its limit of 2 %. Code 8 now lands about half a trim step from
-10.44 MHz, so the untrimmed frequency needs re-centring on the drawn core.
+The node MIM is 21.4 um, cut from 21.7 um to make room for the drawn wiring, so the
+schematic core alone runs above the row's range. Only the extracted core is signed, and
+`signoff/whirl.toml` simulates it in every locked row.

@@ -16,7 +16,7 @@ The removals are the differences between code 0 and codes 1, 2, 4 and 8 in the s
 
 ## Need at the corners
 
-The trim row runs every corner at 1.8 V and 27 C. On the extracted core the fast corner runs 32.4 % fast at code 8 and the slow corner 21.4 % slow (`signoff sim signoff/whirl.toml trim --corner tt,ss,ff,sf,fs -j 3`, the untrimmed figure of each search). The fast corner therefore needs about 1.32 times the frequency ratio that code 8 gives, and the slow corner about 1.27, a span of 1.69. On the schematic the same searches gave 34.2 % and 22.8 % (a span of 1.75), because the drawn wiring adds a fixed capacitance that does not follow the MIM corner.
+The trim row runs every corner at 1.8 V and 27 C. On the extracted core the fast corner runs 32.5 % fast at code 8 and the slow corner 21.3 % slow (the untrimmed figure of each search in `signoff run signoff/whirl.toml`). The fast corner therefore needs R_L raised to about 1.33 of code 8, and the slow corner lowered to about 0.79 of it, a span of 1.68. On the schematic the same searches gave 34.2 % and 22.8 % (a span of 1.75), because the drawn wiring adds a fixed capacitance that does not follow the MIM corner.
 
 A trial load with a 3.6 % unit, sized for a narrower need of 1.55, confirmed the fast end on the schematic. Its code 0 reached 1.288 and left the fast corner 4.66 % fast, as the note "Trim span sized for a narrow need" records.
 
@@ -32,35 +32,35 @@ The table comes from the extracted core at tt, 1.8 V and 27 C, made by `python s
 
 | code | R_L (ohm) | R_L / R_L(8) | frequency (MHz) | step (%) |
 |---|---|---|---|---|
-| 0 | 27097.8 | 1.3562 | 7.7096 | |
-| 1 | 26216.6 | 1.3121 | 7.9517 | 3.14 |
-| 2 | 25326.4 | 1.2676 | 8.2294 | 3.49 |
-| 3 | 24442.8 | 1.2234 | 8.5089 | 3.40 |
-| 4 | 23543.6 | 1.1784 | 8.8582 | 4.11 |
-| 5 | 22651.4 | 1.1337 | 9.1894 | 3.74 |
-| 6 | 21758.3 | 1.0890 | 9.5626 | 4.06 |
-| 7 | 20862.0 | 1.0441 | 9.9535 | 4.09 |
-| 8 | 19980.0 | 1.0000 | 10.4545 | 5.03 |
-| 9 | 19068.3 | 0.9544 | 10.9375 | 4.62 |
-| 10 | 18166.0 | 0.9092 | 11.4814 | 4.97 |
-| 11 | 17246.2 | 0.8632 | 12.0733 | 5.16 |
-| 12 | 16379.5 | 0.8198 | 12.7243 | 5.39 |
-| 13 | 15445.3 | 0.7730 | 13.4735 | 5.89 |
-| 14 | 14535.1 | 0.7275 | 14.3060 | 6.18 |
-| 15 | 13587.0 | 0.6800 | 15.2775 | 6.79 |
+| 0 | 27097.8 | 1.3562 | 7.7168 |  |
+| 1 | 26216.6 | 1.3121 | 7.9593 | 3.14 |
+| 2 | 25326.4 | 1.2676 | 8.2386 | 3.51 |
+| 3 | 24442.8 | 1.2234 | 8.5179 | 3.39 |
+| 4 | 23543.6 | 1.1784 | 8.8672 | 4.10 |
+| 5 | 22651.4 | 1.1337 | 9.1982 | 3.73 |
+| 6 | 21758.3 | 1.0890 | 9.5721 | 4.07 |
+| 7 | 20862.0 | 1.0441 | 9.9620 | 4.07 |
+| 8 | 19980.0 | 1.0000 | 10.4643 | 5.04 |
+| 9 | 19068.3 | 0.9544 | 10.9459 | 4.60 |
+| 10 | 18166.0 | 0.9092 | 11.4885 | 4.96 |
+| 11 | 17246.2 | 0.8632 | 12.0798 | 5.15 |
+| 12 | 16379.5 | 0.8198 | 12.7283 | 5.37 |
+| 13 | 15445.3 | 0.7730 | 13.4756 | 5.87 |
+| 14 | 14535.1 | 0.7275 | 14.3080 | 6.18 |
+| 15 | 13587.0 | 0.6800 | 15.2773 | 6.77 |
 
-The largest step is 6.79 %, from code 14 to 15, so a die anywhere in the table's range can stay up to 3.40 % off after trim. The corners land between codes 1 and 13, and there the largest step is 5.89 % (code 12 to 13), a bound of 2.94 % for a die between the corners. Both exceed the 2 % that the design review aimed at, and the pending list carries the step goal.
+The largest step is 6.77 %, from code 14 to 15, so a die anywhere in the table's range can stay up to 3.39 % off after trim. The corners land between codes 1 and 13, and there the largest step is 5.87 % (code 12 to 13), a bound of 2.94 % for a die between the corners. Both exceed the 2 % that the design review aimed at, and the pending list carries the step goal.
 
-The schematic table (`python sizing/trim_table.py`, file `sizing/tables/trim_steps_tt.csv`) has the same steps within 0.1 point, with code 8 at 10.407 MHz on the earlier 21.7 um node capacitor.
+The schematic table (`python sizing/trim_table.py`, file `sizing/tables/trim_steps_tt.csv`) has the same steps within 0.1 point. Its code 8 runs at 10.764 MHz, because the node capacitor was cut to make room for the drawn wiring.
 
 ## Trim row at five corners
 
-The runs below are on the extracted core, made by `signoff sim signoff/whirl.toml trim --corner tt,ss,ff,sf,fs -j 3`. The error is the distance of the picked code's frequency from 10.44 MHz, against the specification's 2 %.
+The runs below are on the extracted core, from the trim bench of `signoff run signoff/whirl.toml -j 5`. The error is the distance of the picked code's frequency from 10.44 MHz, against the specification's 2 %.
 
 | corner | code | untrimmed (%) | error after trim (%) |
 |---|---|---|---|
-| tt | 8 | +0.14 | 0.14 |
-| ss | 13 | -21.41 | 1.44 |
-| ff | 1 | +32.44 | 0.80 |
-| sf | 8 | +0.39 | 0.39 |
-| fs | 8 | -0.12 | 0.12 |
+| tt | 8 | +0.23 | 0.23 |
+| ss | 13 | -21.33 | 1.49 |
+| ff | 1 | +32.53 | 0.92 |
+| sf | 8 | +0.49 | 0.49 |
+| fs | 8 | -0.03 | 0.03 |
