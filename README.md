@@ -4,8 +4,10 @@ whirl-clock is a 10.44 MHz clock oscillator IP for SKY130 digital logic. Four NM
 differential pairs with res_high_po loads and cap_mim_m3_1 node capacitors form a ring.
 A replica-bias loop holds a copy of one stage's conducting half at `vref`, 0.4 V below
 vdd, and sets every tail current from it. The stage delay then follows the load
-resistance and the node capacitance, not the supply. A symmetric OTA turns one stage's
-small swing into a CMOS clock, and a static 4-bit code trims all nine loads together.
+resistance and the node capacitance, not the supply. The converter follows the last
+stage's two outputs, couples each through a MIM so that it is compared about its own mean,
+and a symmetric OTA turns the small swing into a CMOS clock. A static 4-bit code trims
+all nine loads together.
 
 ```
  vdd ───────┬──────────────────┬───────────────────────────┬──────────────────────┐
