@@ -75,13 +75,27 @@ and shrinks the second with area, with the comparator pair moved off the ring no
 
 ## Results
 
-All figures come from the schematic, with estimated wire loads.
+The converter was sized on the schematic core, with its estimated wire loads and the
+earlier 21.7 um node capacitor. Once the core was drawn, the same 200-sample record was
+run again on the extracted core (capacitance only), with the converter, bias and op-amp as
+schematics:
+
+    signoff sim signoff/whirl.toml osc --corner tt --samples 200 --seed 11 -j 8
+
+| figure, extracted core | mean | sigma | minimum | maximum |
+|---|---|---|---|---|
+| duty (%) | 50.29 | 0.62 | 48.57 | 51.62 |
+| frequency (MHz) | 10.456 | 0.031 | 10.363 | 10.558 |
+
+The frequency sigma there is 0.29 % of the mean. The crossing table on the extracted core
+is in "Crossing runs". The rest of this section comes from the schematic core, with
+estimated wire loads.
 
 The record is 200 samples at tt, code 8, seed 11:
 
     signoff sim signoff/whirl.toml osc --corner tt --samples 200 --seed 11 -j 3
 
-| figure | mean | sigma | minimum | maximum |
+| figure, schematic core | mean | sigma | minimum | maximum |
 |---|---|---|---|---|
 | duty (%) | 50.22 | 0.59 | 48.63 | 51.54 |
 | frequency (MHz) | 10.414 | 0.031 | 10.314 | 10.521 |
