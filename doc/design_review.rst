@@ -131,7 +131,8 @@ found four faults that the drawn core would have frozen in.
        and most of the rest the converter's turn-around mirror. The converter now
        follows each ring output and couples it through a MIM into its comparator, so
        each side is compared about its own mean, and its mirrors are long. 200 samples
-       at tt gave 50.22 % mean, sigma 0.59 points, 48.63 to 51.54 % on the schematic.
+       at tt gave 50.29 % mean, sigma 0.62 points, 48.57 to 51.62 % on the extracted
+       core.
      - Project row ``duty_mismatch`` (30 fixed-seed samples at tt, every sample within
        45 to 55 %) and the 200-sample record in "Converter duty under mismatch".
    * - 9

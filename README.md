@@ -64,8 +64,8 @@ spread misses only the stretch goal of 8 %.
 | frequency at tt, extracted core (freq_typ) | 10.4635 MHz | `signoff run signoff/core.toml` |
 | drc (Magic and KLayout), lvs (netgen), pex | pass | `signoff run signoff/core.toml` |
 
-More figures stand in doc/. "Converter duty under mismatch" has a 200-sample record on the
-schematic (duty sigma 0.59 points). "Crossing runs" has osc, loop and startup at 24
+More figures stand in doc/. "Converter duty under mismatch" has 200-sample records at tt on the
+schematic and on the extracted core (duty sigma 0.59 and 0.62 points). "Crossing runs" has osc, loop and startup at 24
 crossings on the extracted core (`make crossings`). "Trim span of the load" has the step
 table over all sixteen codes. "Layout of whirl_core" gives the floorplan and the matching.
 The model and the datasheet are not built yet, and `signoff/pending` lists them with
