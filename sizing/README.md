@@ -112,30 +112,30 @@ The load resistance comes from an operating point of sixteen whirl_load instance
 
 ### Results
 
-The committed `tables/trim_steps_tt.csv` reads as follows.
+The committed `tables/trim_steps_tt.csv`, from the schematic core with no wire loads, reads as follows.
 
 | code | R_L / R_L(8) | frequency (MHz) | step (%) |
 |---|---|---|---|
-| 0 | 1.3562 | 7.6973 | |
-| 1 | 1.3121 | 7.9392 | 3.14 |
-| 2 | 1.2676 | 8.2132 | 3.45 |
-| 3 | 1.2234 | 8.4932 | 3.41 |
-| 4 | 1.1784 | 8.8318 | 3.99 |
-| 5 | 1.1337 | 9.1623 | 3.74 |
-| 6 | 1.0890 | 9.5311 | 4.03 |
-| 7 | 1.0441 | 9.9201 | 4.08 |
-| 8 | 1.0000 | 10.4070 | 4.91 |
-| 9 | 0.9544 | 10.8861 | 4.60 |
-| 10 | 0.9092 | 11.4199 | 4.90 |
-| 11 | 0.8632 | 12.0069 | 5.14 |
-| 12 | 0.8198 | 12.6447 | 5.31 |
-| 13 | 0.7730 | 13.3827 | 5.84 |
-| 14 | 0.7275 | 14.2018 | 6.12 |
-| 15 | 0.6800 | 15.1582 | 6.73 |
+| 0 | 1.3562 | 7.9643 |  |
+| 1 | 1.3121 | 8.2135 | 3.13 |
+| 2 | 1.2676 | 8.4982 | 3.47 |
+| 3 | 1.2234 | 8.7857 | 3.38 |
+| 4 | 1.1784 | 9.1373 | 4.00 |
+| 5 | 1.1337 | 9.4774 | 3.72 |
+| 6 | 1.0890 | 9.8582 | 4.02 |
+| 7 | 1.0441 | 10.2590 | 4.07 |
+| 8 | 1.0000 | 10.7638 | 4.92 |
+| 9 | 0.9544 | 11.2567 | 4.58 |
+| 10 | 0.9092 | 11.8057 | 4.88 |
+| 11 | 0.8632 | 12.4096 | 5.12 |
+| 12 | 0.8198 | 13.0652 | 5.28 |
+| 13 | 0.7730 | 13.8277 | 5.84 |
+| 14 | 0.7275 | 14.6707 | 6.10 |
+| 15 | 0.6800 | 15.6581 | 6.73 |
 
-R_L runs from 13.59 kOhm at code 15 to 27.10 kOhm at code 0. Every step is positive, so the code has no reversal. The steps grow from 3.14 % to 6.73 % with the code, because the unit is a fixed resistance while R_L falls with the code. From code 5 to 6 upward every step is above 4 %, so a die that falls between two of those codes can miss 10.44 MHz by more than 2 %. The step from 7 to 8 (4.91 %) is larger than the steps on either side, as bit 3 takes over from bits 0 to 2.
+R_L runs from 13.59 kOhm at code 15 to 27.10 kOhm at code 0. Every step is positive, so the code has no reversal. The steps grow from 3.13 % to 6.73 % with the code, because the unit is a fixed resistance while R_L falls with the code. The step from 7 to 8 is larger than the steps on either side, as bit 3 takes over from bits 0 to 2. Code 8 runs at 10.764 MHz here, above the target, because the node capacitor leaves room for the drawn wiring. `tables/trim_steps_tt_extracted.csv` holds the same table on the extracted core, and the document "Trim span of the load" reads it.
 
-The other corners were run with `--corner`, and their tables are not kept in the repository.
+The corner tables below were run with `--corner` on an earlier schematic (21.7 um node capacitor, the first converter), and they are not kept in the repository. The trim row of `signoff/whirl.toml` now gives the corners' landing codes on the extracted core.
 
 | corner | code 0 (MHz) | code 8 (MHz) | code 15 (MHz) | nearest code | its frequency (MHz) | error (%) |
 |---|---|---|---|---|---|---|
@@ -145,13 +145,14 @@ The other corners were run with `--corner`, and their tables are not kept in the
 | sf | 7.715 | 10.427 | 15.052 | 8 | 10.427 | -0.12 |
 | fs | 7.679 | 10.387 | 15.240 | 8 | 10.387 | -0.51 |
 
-The fast corner lands on code 0, which runs only 0.59 % below the target, so the range reaches it at 1.8 V and 27 C with little to spare. The slow corner lands on code 13, where the steps on either side are 5.9 and 6.2 %. No corner has a reversal, and the largest step at any corner is 7.05 % (fs, code 14 to 15).
-
 ### Rerunning the step table
 
 ```
 python3 sizing/trim_table.py
 python3 sizing/trim_table.py --corner ss
+python3 sizing/trim_table.py --core build/extracted/whirl_core.spice
 ```
+
+`--core` takes the netlist that `signoff extract signoff/core.toml whirl_core` writes after `make layout`, and puts it in place of the schematic core in a copy of whirl_top.
 
 The script takes `--run-dir DIR` like the others and uses the same limits of two ngspice processes on one thread each. One corner took 141 to 194 s. It exits non-zero and writes no table when ngspice fails, when a waveform or printed value is missing, when the clock is not steady, when the supply or a trim pin ends at the wrong level, or when a cell, a bench file or the signoff configuration changes while the runs are going.
