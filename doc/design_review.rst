@@ -149,7 +149,7 @@ found four faults that the drawn core would have frozen in.
      - medium
      - The need was measured again at the trim row's own conditions. The corners need
        R_L at about 1.33 and 0.79 of code 8 on the extracted core (a span of 1.68, and
-       1.75 on the schematic), so the span is not wider than needed. A refit with a
+       1.75 on the earlier schematic), so the span is not wider than needed. A refit with a
        3.6 % unit left ff 4.66 % fast and was dropped. The 4.45 % unit stays, and the
        largest step is 6.77 % (5.87 % between the corners, a bound of 2.94 %), which
        stays open in the pending list.

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -59,6 +60,15 @@ def test_missing_figure_fails():
 def test_unreadable_value_fails():
     changed = [line.replace("duty_pct=47.3", "duty_pct=nan%") for line in lines()]
     with pytest.raises(CrossingError, match="not a number"):
+        parse(changed)
+
+
+@pytest.mark.parametrize("figure", ["swing_pct", "pm_deg", "ratio"])
+@pytest.mark.parametrize("failed", ["nan", "inf"])
+def test_failed_measure_fails(figure, failed):
+    changed = [re.sub(rf"\b{figure}=[^,\s]+", f"{figure}={failed}", line, count=1) for line in lines()]
+    assert changed != lines()
+    with pytest.raises(CrossingError, match="not a finite number"):
         parse(changed)
 
 

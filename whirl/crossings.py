@@ -1,5 +1,6 @@
 """Crossing table from the lines that `signoff sim` prints for osc, loop and startup."""
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -38,9 +39,14 @@ def parse(lines):
             if not pair:
                 raise CrossingError(f"line {number}: can't read {item!r}")
             try:
-                figures[pair.group(1)] = float(pair.group(2))
+                value = float(pair.group(2))
             except ValueError:
                 raise CrossingError(f"line {number}: {item!r} is not a number") from None
+
+            # A failed measure prints nan, which every limit comparison would let through
+            if not math.isfinite(value):
+                raise CrossingError(f"line {number}: {item!r} is not a finite number")
+            figures[pair.group(1)] = value
         if "vdd" not in place or "temp" not in place:
             raise CrossingError(f"line {number}: no vdd or temp in {where!r}")
         key = (corner, float(place["vdd"]), float(place["temp"]))

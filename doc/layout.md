@@ -63,12 +63,13 @@ its row names another run.
 | frequency with the schematic core and no wire loads, `signoff sim signoff/core.toml osc --corner tt --schematic --samples 0` | 10.764 MHz |
 
 The extracted wiring adds 13 to 20 fF to each ring node, from `signoff extract
-signoff/core.toml whirl_core`. About a third of that couples to the nodes of the previous
-and the next stage, which swing 45 degrees away. Part of the 2.8 % between the schematic
-and the extracted core comes from the resistor model. Magic writes each drawn strip as
-res_high_po_1p41, and the five strips of one load at code 8 read 19.75 kOhm in that model
-against 19.41 kOhm in the generic res_high_po that the schematic uses, 1.8 % more (an
-operating point at tt and 27 C with 1 V across each chain).
+signoff/core.toml whirl_core`. About 40 % of it couples to the nodes of the previous and
+the next stage, which swing 45 degrees away, and under 15 % to the other ring nodes. The
+2.8 % between the schematic and the extracted core is this wiring. The resistor model
+plays no part in it. Magic writes each drawn strip as res_high_po_1p41, and the five
+strips of one load at code 8 read 19.85 kOhm in that model and in the generic
+res_high_po alike (a one-off operating point at tt and 27 C with 1 V across each chain,
+whose deck is not kept).
 
 The node MIM is 21.4 um, cut from 21.7 um to make room for the drawn wiring, so the
 schematic core alone runs above the row's range. Only the extracted core is signed, and

@@ -16,7 +16,7 @@ The removals are the differences between code 0 and codes 1, 2, 4 and 8 in the s
 
 ## Need at the corners
 
-The trim row runs every corner at 1.8 V and 27 C. On the extracted core the fast corner runs 32.5 % fast at code 8 and the slow corner 21.3 % slow (the untrimmed figure of each search in `signoff run signoff/whirl.toml`). The fast corner therefore needs R_L raised to about 1.33 of code 8, and the slow corner lowered to about 0.79 of it, a span of 1.68. On the schematic the same searches gave 34.2 % and 22.8 % (a span of 1.75), because the drawn wiring adds a fixed capacitance that does not follow the MIM corner.
+The trim row runs every corner at 1.8 V and 27 C. On the extracted core the fast corner runs 32.5 % fast at code 8 and the slow corner 21.3 % slow (the untrimmed figure of each search in `signoff run signoff/whirl.toml`). The fast corner therefore needs R_L raised to about 1.33 of code 8, and the slow corner lowered to about 0.79 of it, a span of 1.68. On the earlier schematic (21.7 um node capacitor, estimated wire loads, the first converter) the same searches gave 34.2 % and 22.8 % (a span of 1.75). The drawn wiring adds a fixed capacitance that does not follow the MIM corner, which is the likely reason for the narrower need.
 
 A trial load with a 3.6 % unit, sized for a narrower need of 1.55, confirmed the fast end on the schematic. Its code 0 reached 1.288 and left the fast corner 4.66 % fast, as the note "Trim span sized for a narrow need" records.
 
@@ -24,7 +24,7 @@ A trial load with a 3.6 % unit, sized for a narrower need of 1.55, confirmed the
 
 Code 8 stays at the nominal R_L, so the steps above and below it follow from the unit alone. Binary segments give equal steps in ohms, so the relative step grows toward code 15 as u / R_L. In units of 4.45 % the fast corner needs about 7.3 steps below code 8 and the slow corner about 4.8 steps above it. The fast corner therefore lands near code 1 with code 0 to spare, and the slow corner between codes 12 and 13, where code 13 is picked and codes 14 and 15 are spare.
 
-With code 8 held, a smaller unit shortens the steps only by giving up the fast corner's spare code, and a spare code at each end with a largest step near 4 % is out of reach for equal steps in ohms. Even steps equal in ratio would need about 4.3 % from code 8 to code 1 and 4.5 % from code 8 to code 14. Getting there takes steps equal in ratio, a fifth bit, or the switched MIM section that the design review names as the fallback of its finding 2. The 4.45 % unit is kept, and the step goal stays open in the pending list.
+With code 8 held, a smaller unit shortens the steps only by giving up the fast corner's spare code, and a spare code at each end with a largest step near 4 % is out of reach for equal steps in ohms. Even steps equal in ratio would need about 4.1 % from code 8 to code 1 and the same from code 8 to code 14. Getting there takes steps equal in ratio, a fifth bit, or the switched MIM section that the design review names as the fallback of its finding 2. The 4.45 % unit is kept, and the step goal stays open in the pending list.
 
 ## Step table
 
@@ -51,7 +51,7 @@ The table comes from the extracted core at tt, 1.8 V and 27 C, made by `python s
 
 The largest step is 6.77 %, from code 14 to 15, so a die anywhere in the table's range can stay up to 3.39 % off after trim. The corners land between codes 1 and 13, and there the largest step is 5.87 % (code 12 to 13), a bound of 2.94 % for a die between the corners. Both exceed the 2 % that the design review aimed at, and the pending list carries the step goal.
 
-The schematic table (`python sizing/trim_table.py`, file `sizing/tables/trim_steps_tt.csv`) has the same steps within 0.1 point. Its code 8 runs at 10.764 MHz, because the node capacitor was cut to make room for the drawn wiring.
+The schematic table (`python sizing/trim_table.py`, file `sizing/tables/trim_steps_tt.csv`) has the same steps within 0.13 point. Its code 8 runs at 10.764 MHz, because the node capacitor was cut to make room for the drawn wiring.
 
 ## Trim row at five corners
 
