@@ -2,8 +2,10 @@
 .subckt whirl_replica vdd vss vtail trim_n0 trim_n1 trim_n2 trim_n3 rep
 
 * Gate at vdd, the level the off side of the previous stage rests at.
-xpair rep vdd tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xtail tail vtail vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpair_a rep vdd tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.495 as=0.495 pd=3.33 ps=3.33
+xpair_b rep vdd tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.495 as=0.495 pd=3.33 ps=3.33
+xtail_a tail vtail vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xtail_b tail vtail vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.66 as=0.66 pd=4.33 ps=4.33
 xload vdd rep trim_n0 trim_n1 trim_n2 trim_n3 vss whirl_load
 
 * No node capacitor on rep. It would put a pole near the ring frequency inside the loop.

@@ -2,11 +2,16 @@
 .subckt whirl_stage vdd vss inp inn outp outn vtail trim_n0 trim_n1 trim_n2 trim_n3
 
 * pair, 10 uA a side at the crossing in moderate inversion (gm/ID near 20)
-xpair_p outn inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpair_n outp inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Each device is written as the two fingers that the layout draws, so that the kit's
+* 3 um and 4 um bins apply here as in the extracted core. One 6 um device ran 4 % fast at ff.
+xpair_p_a outn inp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.495 as=0.495 pd=3.33 ps=3.33
+xpair_p_b outn inp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.495 as=0.495 pd=3.33 ps=3.33
+xpair_n_a outp inn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.495 as=0.495 pd=3.33 ps=3.33
+xpair_n_b outp inn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.495 as=0.495 pd=3.33 ps=3.33
 
 * tail, long so the four ring tails and the replica tail stay equal
-xtail tail vtail vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail_a tail vtail vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xtail_b tail vtail vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.66 as=0.66 pd=4.33 ps=4.33
 
 * trimmed loads
 xload_p vdd outp trim_n0 trim_n1 trim_n2 trim_n3 vss whirl_load

@@ -1,0 +1,389 @@
+"""Block runs that give the frequency model its parameters at one corner."""
+
+import math
+import re
+from pathlib import Path
+
+from whirl import spice
+from whirl.model import NOMINAL_CODE, NOMINAL_PATH, strip_sigma
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+SCHEMATIC_CELLS = ("whirl_load.spice", "whirl_stage.spice", "whirl_replica.spice")
+
+SWING_TARGET = 0.4
+LOAD_TEMPS = (-40.0, 27.0, 125.0)
+SUPPLIES = (1.62, 1.8, 1.98)
+BITS = 4
+
+# Ring nodes of the extracted core, by the names that Magic gives them
+RING_NETS = ("outp", "outn", "xring_p1", "xring_n1", "xring_p2", "xring_n2", "xring_p3", "xring_n3")
+
+# A frequency where the node admittance is mostly its capacitance
+CAP_FREQUENCY = 10e6
+
+# Ring transient, sized for the slow corner's 8 MHz; periods are taken from rise 8 on
+RING_STOP = 2.6e-6
+RING_STEP = 0.2e-9
+RING_FIRST_RISE = 8
+RING_RISES = 8
+SETTLED = 0.005
+
+# The loop must bring the replica near its 0.4 V swing, or it has not started
+SWING_WINDOW = (0.3, 0.5)
+
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.I)
+ENDS = re.compile(r"^\s*\.ends\b", re.I)
+
+
+class BlockError(Exception):
+    pass
+
+
+def bits(code):
+    if code not in range(2 ** BITS):
+        raise BlockError(f"code {code} is not a 4-bit code")
+    return [(code >> bit) & 1 for bit in range(BITS)]
+
+
+def header(settings):
+    return [
+        f'.include "{Path(settings["SIGNOFF_HEADER"]).resolve()}"',
+        f'.include "{Path(settings["SIGNOFF_NETLIST"]).resolve()}"',
+        *[f'.include "{CELLS / name}"' for name in SCHEMATIC_CELLS],
+    ]
+
+
+def trim_sources(code, vdd, prefix="vtrim", net="trim", inverted=False):
+    lines = []
+    for bit, level in enumerate(bits(code)):
+        on = 1 - level if inverted else level
+        lines.append(f"{prefix}{bit} {net}{bit} 0 {vdd * on:.6g}")
+    return lines
+
+
+def run(settings, name, title, body, control):
+    lines = [f"* whirl-clock model, {title}", *header(settings), *body, ".control", "set num_threads=1", *control, ".endc", ".end"]
+    try:
+        return spice.run(Path(settings["SIGNOFF_DIR"]), name, lines)
+    except spice.SpiceError as error:
+        raise BlockError(f"{title}: {error}") from None
+
+
+def values(text, names, title):
+    try:
+        return spice.printed(text, names, title)
+    except spice.SpiceError as error:
+        raise BlockError(str(error)) from None
+
+
+# Replica loops
+
+def loop(settings, vdd):
+    """Tail gate and swing of the extracted replica and of a schematic one, each under its own op-amp."""
+    body = [
+        f"vsupply vdd 0 {vdd}",
+        f"vref vref 0 {vdd - SWING_TARGET:.6g}",
+        *trim_sources(NOMINAL_CODE, vdd),
+        *trim_sources(NOMINAL_CODE, vdd, prefix="vtrim_n", net="trim_n", inverted=True),
+        "",
+        "* extracted core",
+        "xbias vdd 0 vbn whirl_bias",
+        "xopamp vdd 0 rep vref vtail vbn whirl_opamp",
+        "xcore vdd 0 vtail trim0 trim1 trim2 trim3 rep outp outn whirl_core",
+        "",
+        "* schematic replica",
+        "xbias_schematic vdd 0 vbn_schematic whirl_bias",
+        "xopamp_schematic vdd 0 rep_schematic vref vtail_schematic vbn_schematic whirl_opamp",
+        "xreplica_schematic vdd 0 vtail_schematic trim_n0 trim_n1 trim_n2 trim_n3 rep_schematic whirl_replica",
+    ]
+    control = [
+        "op",
+        'echo "vtail = $&v(vtail)"',
+        'echo "rep = $&v(rep)"',
+        'echo "vtail_schematic = $&v(vtail_schematic)"',
+        'echo "rep_schematic = $&v(rep_schematic)"',
+    ]
+    text = run(settings, "model_loop", "replica loops", body, control)
+    found = values(text, ("vtail", "rep", "vtail_schematic", "rep_schematic"), "the loop run")
+
+    result = {
+        "vtail": found["vtail"],
+        "swing": vdd - found["rep"],
+        "vtail_schematic": found["vtail_schematic"],
+        "swing_schematic": vdd - found["rep_schematic"],
+    }
+    for name in ("swing", "swing_schematic"):
+        if not SWING_WINDOW[0] <= result[name] <= SWING_WINDOW[1]:
+            raise BlockError(f"the loop run holds {name} at {result[name]:.4g} V, outside {SWING_WINDOW[0]} to {SWING_WINDOW[1]} V, so the loop has not started")
+    return result
+
+
+# Loads
+
+def temp_name(temp):
+    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+
+
+def supply_name(vdd):
+    return f"{vdd:g}".replace(".", "v")
+
+
+def loads(settings, vdd, temp, swing, swing_schematic):
+    """Chord resistance of the extracted replica load at every code and temperature, and at other supplies.
+
+    The tails are off and rep is held at vdd - swing, so the load alone carries the current.
+    A schematic load at code 8 and the corner's temperature goes alongside, for the ring constant.
+    """
+    body = [
+        f"vsupply vdd 0 {vdd}",
+        "vtail vtail 0 0",
+        *trim_sources(NOMINAL_CODE, vdd),
+        f"vrep rep 0 {vdd - swing:.6g}",
+        "xcore vdd 0 vtail trim0 trim1 trim2 trim3 rep outp outn whirl_core",
+        "",
+        "* schematic load at code 8",
+        *trim_sources(NOMINAL_CODE, vdd, prefix="vtrim_n", net="trim_n", inverted=True),
+        f"vout out 0 {vdd - swing_schematic:.6g}",
+        "xload vdd out trim_n0 trim_n1 trim_n2 trim_n3 0 whirl_load",
+    ]
+
+    control, names = [], []
+    for point in LOAD_TEMPS:
+        control.append(f"option temp={point:g}")
+        for code in range(2 ** BITS):
+            control += [f"alter vtrim{bit} dc={vdd * level:.6g}" for bit, level in enumerate(bits(code))]
+            name = f"r_code{code}_temp{temp_name(point)}"
+            control += ["op", f"let {name} = {swing:.6g}/i(vrep)", f'echo "{name} = $&{name}"']
+            names.append(name)
+
+    # the corner's temperature, code 8
+    control.append(f"option temp={temp:g}")
+    control += [f"alter vtrim{bit} dc={vdd * level:.6g}" for bit, level in enumerate(bits(NOMINAL_CODE))]
+    control += ["op", f"let r_schematic = {swing_schematic:.6g}/i(vout)", 'echo "r_schematic = $&r_schematic"']
+    names.append("r_schematic")
+
+    # other supplies, with the pins and rep moved along
+    for point in SUPPLIES:
+        control += [f"alter vsupply dc={point}", f"alter vrep dc={point - swing:.6g}"]
+        control += [f"alter vtrim{bit} dc={point * level:.6g}" for bit, level in enumerate(bits(NOMINAL_CODE))]
+        name = f"r_supply{supply_name(point)}"
+        control += ["op", f"let {name} = {swing:.6g}/i(vrep)", f'echo "{name} = $&{name}"']
+        names.append(name)
+
+    text = run(settings, "model_loads", "loads", body, control)
+    found = values(text, names, "the load run")
+    for name, value in found.items():
+        if value <= 0:
+            raise BlockError(f"the load run gives {name} = {value:.4g} ohm")
+
+    r_load = {point: {code: found[f"r_code{code}_temp{temp_name(point)}"] for code in range(2 ** BITS)} for point in LOAD_TEMPS}
+    supply = {point: found[f"r_supply{supply_name(point)}"] for point in SUPPLIES}
+    return r_load, found["r_schematic"], supply
+
+
+# Node capacitance
+
+def probed_core(netlist, folder):
+    """A copy of the extracted whirl_core with its inner ring nodes brought out as ports."""
+    lines = Path(netlist).read_text().splitlines()
+    body, inside, ports = [], False, None
+    for line in lines:
+        match = SUBCKT.match(line)
+        if match and match[1].lower() == "whirl_core":
+            inside, ports = True, match[2].split()
+            continue
+        if inside:
+            if ENDS.match(line):
+                break
+            body.append(line)
+    if ports is None:
+        raise BlockError(f"{netlist} has no subcircuit whirl_core")
+    if not inside or not body:
+        raise BlockError(f"whirl_core in {netlist} has no .ends or no devices")
+
+    nets = set()
+    for line in body:
+        if line.strip() and not line.lstrip().startswith(("*", "+", ".")):
+            nets.update(field.lower() for field in line.split()[1:])
+    inner = [net for net in RING_NETS if net not in ports]
+    missing = [net for net in inner if net not in nets]
+    if missing:
+        raise BlockError(f"whirl_core in {netlist} has no net {', '.join(missing)}; the model needs the extracted core")
+
+    path = Path(folder) / "model_core_probed.spice"
+    path.write_text("\n".join([
+        "* whirl_core from the signoff netlist, inner ring nodes made ports for the model's AC run",
+        f".subckt whirl_core_probed {' '.join(ports + inner)}",
+        *body,
+        ".ends whirl_core_probed",
+    ]) + "\n")
+    return path, ports, inner
+
+
+def node_capacitance(settings, vdd):
+    """Capacitance of every ring node of the extracted core and of a schematic ring, with the tails off."""
+    probed, ports, inner = probed_core(settings["SIGNOFF_NETLIST"], settings["SIGNOFF_DIR"])
+    connections = {port: port for port in ports}
+    connections.update({"vss": "0", "vtail": "vtail_off"})
+    connections.update({net: f"node_{net}" for net in inner})
+    outside = {net: connections[net] if net in connections else f"node_{net}" for net in RING_NETS}
+
+    body = [
+        f'.include "{probed}"',
+        f"vsupply vdd 0 {vdd}",
+        "vtail vtail_off 0 0",
+        *trim_sources(NOMINAL_CODE, vdd),
+        f"xcore {' '.join(connections[port] for port in ports + inner)} whirl_core_probed",
+        "",
+        "* schematic ring",
+        *trim_sources(NOMINAL_CODE, vdd, prefix="vtrim_n", net="trim_n", inverted=True),
+        *schematic_ring("vtail_off"),
+        "",
+        "* probes",
+        *[f"iprobe{index} 0 {outside[net]} dc 0 ac 0" for index, net in enumerate(RING_NETS)],
+        "iprobe_schematic 0 p1 dc 0 ac 0",
+    ]
+
+    control, names = [], []
+    probes = [(f"iprobe{index}", outside[net], f"c_{net}") for index, net in enumerate(RING_NETS)]
+    probes.append(("iprobe_schematic", "p1", "c_schematic"))
+    for source, node, name in probes:
+        control += [
+            f"alter {source} acmag=1",
+            f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
+            f"let {name} = imag(1/v({node}))/(2*pi*{CAP_FREQUENCY:g})",
+            f'echo "{name} = $&{name}"',
+            f"alter {source} acmag=0",
+        ]
+        names.append(name)
+
+    text = run(settings, "model_capacitance", "node capacitance", body, control)
+    found = values(text, names, "the capacitance run")
+    for name, value in found.items():
+        if value <= 0:
+            raise BlockError(f"the capacitance run gives {name} = {value:.4g} F")
+    extracted = [found[f"c_{net}"] for net in RING_NETS]
+    return sum(extracted) / len(extracted), extracted, found["c_schematic"]
+
+
+# Ring constant
+
+def schematic_ring(vtail):
+    return [
+        f"xstage1 vdd 0 n4 p4 p1 n1 {vtail} trim_n0 trim_n1 trim_n2 trim_n3 whirl_stage",
+        f"xstage2 vdd 0 p1 n1 p2 n2 {vtail} trim_n0 trim_n1 trim_n2 trim_n3 whirl_stage",
+        f"xstage3 vdd 0 p2 n2 p3 n3 {vtail} trim_n0 trim_n1 trim_n2 trim_n3 whirl_stage",
+        f"xstage4 vdd 0 p3 n3 p4 n4 {vtail} trim_n0 trim_n1 trim_n2 trim_n3 whirl_stage",
+    ]
+
+
+def ring(settings, vdd, vtail, swing):
+    """Period and crossing slew of four schematic stages at a fixed tail gate."""
+    last = RING_FIRST_RISE + RING_RISES
+    middle = RING_FIRST_RISE + RING_RISES // 2
+    body = [
+        f"vsupply vdd 0 {vdd}",
+        f"vtail vtail 0 {vtail:.6g}",
+        *trim_sources(NOMINAL_CODE, vdd, prefix="vtrim_n", net="trim_n", inverted=True),
+        *schematic_ring("vtail"),
+        f".ic v(p1)={vdd - swing:.6g} v(n1)={vdd:.6g}",
+    ]
+    control = [
+        "save v(p4) v(n4)",
+        f"tran {RING_STEP:g} {RING_STOP:g}",
+        f"meas tran first when v(p4)=v(n4) rise={RING_FIRST_RISE}",
+        f"meas tran middle when v(p4)=v(n4) rise={middle}",
+        f"meas tran last when v(p4)=v(n4) rise={last}",
+        "let slope_p_wave = deriv(v(p4))",
+        "let slope_n_wave = deriv(v(n4))",
+        "meas tran slope_p find slope_p_wave at=$&last",
+        "meas tran slope_n find slope_n_wave at=$&last",
+        "let early = (middle - first)",
+        "let late = (last - middle)",
+        'echo "early = $&early"',
+        'echo "late = $&late"',
+        'echo "slope_p = $&slope_p"',
+        'echo "slope_n = $&slope_n"',
+    ]
+    text = run(settings, "model_ring", "schematic ring", body, control)
+    found = values(text, ("early", "late", "slope_p", "slope_n"), "the ring run")
+
+    half = RING_RISES // 2
+    early, late = found["early"] / half, found["late"] / half
+    if early <= 0 or late <= 0:
+        raise BlockError(f"the ring run gives periods of {early:.4g} and {late:.4g} s")
+    if abs(late - early) / late > SETTLED:
+        raise BlockError(f"the ring's period moves from {early * 1e9:.4g} to {late * 1e9:.4g} ns, so it has not settled")
+    slew = found["slope_p"] - found["slope_n"]
+    if slew <= 0:
+        raise BlockError(f"the ring's differential slew at the crossing is {slew:.4g} V/s")
+    return late, slew
+
+
+# Mismatch coefficients
+
+KIT_PARAMETERS = {
+    "body_coefficient": "sw_mm_sky130_fd_pr__res_high_po",
+    "head_coefficient": "sw_mm_sky130_fd_pr__res_generic_po_head",
+    "cap_coefficient": "sw_mm_cmim",
+    "sheet_ohm": "sw_sky130_fd_pr__res_high_po_rs",
+    "head_scale": "sw_poly_head_res",
+    "poly_cd": "sw_polycd",
+}
+
+# Head term of res_high_po as the kit writes it, ohm um
+HEAD_OHM_UM = 345.8312
+
+LOAD_STRIP = re.compile(r"^\s*x(\w+)\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__res_high_po\s+w=(\S+)\s+l=(\S+)", re.I)
+MIM = re.compile(r"^\s*xcap_p\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+w=(\S+)\s+l=(\S+)", re.I)
+
+
+def kit_coefficients(settings):
+    """The kit's mismatch coefficients and resistor sheet values at this corner, read back through ngspice."""
+    body = [f"vparameter_{name} parameter_{name} 0 {{{parameter}}}" for name, parameter in KIT_PARAMETERS.items()]
+    body += [f"rparameter_{name} parameter_{name} 0 1meg" for name in KIT_PARAMETERS]
+    control = ["op"] + [f'echo "{name} = $&v(parameter_{name})"' for name in KIT_PARAMETERS]
+    text = run(settings, "model_kit", "kit coefficients", body, control)
+    return values(text, tuple(KIT_PARAMETERS), "the kit run")
+
+
+def strips(path=CELLS / "whirl_load.spice"):
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        match = LOAD_STRIP.match(line)
+        if match:
+            found[match[1].lower()] = (float(match[2]), float(match[3]))
+    missing = [name for name in NOMINAL_PATH if name not in found]
+    if missing:
+        raise BlockError(f"{path} has no strip {', '.join(missing)}")
+    return found
+
+
+def node_capacitor(path=CELLS / "whirl_stage.spice"):
+    for line in Path(path).read_text().splitlines():
+        match = MIM.match(line)
+        if match:
+            return float(match[1]), float(match[2])
+    raise BlockError(f"{path} has no node capacitor xcap_p")
+
+
+def mismatch_sigmas(coefficients):
+    """Relative sigma of one load at code 8 and of one node capacitor."""
+    widths_lengths = strips()
+    sigmas, total = [], 0.0
+    for name in NOMINAL_PATH:
+        width, length = widths_lengths[name]
+
+        # body and heads as the kit's res_high_po sizes them
+        effective_width = width - 0.001 + coefficients["poly_cd"] * 2e6 + 2 * coefficients["poly_cd"]
+        body = coefficients["sheet_ohm"] * (length + 0.247) / effective_width
+        head = HEAD_OHM_UM * coefficients["head_scale"] / (effective_width + 0.1558)
+        sigmas.append(strip_sigma(width, length, body, head, coefficients["body_coefficient"], coefficients["head_coefficient"]))
+        total += body + head
+    load = math.sqrt(sum(sigma * sigma for sigma in sigmas)) / total
+
+    width, length = node_capacitor()
+    cap = coefficients["cap_coefficient"] / math.sqrt(width * length)
+    return load, cap
+

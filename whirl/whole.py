@@ -1,0 +1,102 @@
+"""Runs of the whole IP, from whirl_top and the osc bench, inside a command bench."""
+
+import re
+from pathlib import Path
+
+from whirl import post, spice
+from whirl.waveform import clock_figures, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "cells" / "whirl_top.spice"
+OSC_DECK = ROOT / "benches" / "osc.sp"
+
+# The real supply sits a few mV under the source at most
+SUPPLY_TOLERANCE = 0.02
+
+INCLUDE = re.compile(r"^\s*\.inc\w*\s", re.I)
+CELL_INCLUDE = re.compile(r"^\s*\.inc\w*\s+[\"']?\S*\bcells/", re.I)
+INCLUDE_PATH = re.compile(r"^(\s*\.inc\w*\s+)[\"']?([^\"'\s]+)[\"']?(.*)$", re.I)
+PROJECT_ROOT = re.compile(r"\$ROOT\b|\$\{ROOT\}")
+END = re.compile(r"^\s*\.end\s*$", re.I)
+
+
+class WholeError(Exception):
+    pass
+
+
+def until_end(lines):
+    """Lines before a .end card, since ngspice ignores the rest."""
+    kept = []
+    for line in lines:
+        if END.match(line):
+            break
+        kept.append(line)
+    return kept
+
+
+def lines_of(path):
+    return PROJECT_ROOT.sub(str(ROOT), Path(path).read_text()).splitlines()
+
+
+def rooted(line, deck):
+    """An include of the osc deck with its path made absolute, from the deck's folder or else the project's root.
+
+    ngspice runs in the run folder, where a relative path would find nothing.
+    """
+    match = INCLUDE_PATH.match(line)
+    if not match or Path(match[2]).is_absolute():
+        return line
+    for folder in (Path(deck).parent, ROOT):
+        if (folder / match[2]).is_file():
+            return f'{match[1]}"{(folder / match[2]).resolve()}"{match[3]}'
+    return line
+
+
+def deck_lines(title, code, settings, top=TOP, osc_deck=OSC_DECK):
+    """The osc bench on whirl_top at one code, with the listed cells from the signoff netlist."""
+    top_lines = [line for line in until_end(lines_of(top)) if not INCLUDE.match(line)]
+    osc = [rooted(line, osc_deck) for line in until_end(lines_of(osc_deck)[1:]) if not CELL_INCLUDE.match(line)]
+    return [
+        f"* {title}, code {code}, corner {settings['SIGNOFF_CORNER']}, "
+        f"{settings['SIGNOFF_VDD']} V, {settings['SIGNOFF_TEMP']} C",
+        f'.include "{Path(settings["SIGNOFF_HEADER"]).resolve()}"',
+        f'.include "{Path(settings["SIGNOFF_NETLIST"]).resolve()}"',
+        ".control",
+        "set num_threads=1",
+        ".endc",
+        *top_lines,
+        *osc,
+        f".param code={code}",
+        ".end",
+    ]
+
+
+def frequency(name, kept_name, title, code, settings, top=TOP, osc_deck=OSC_DECK):
+    """Run the whole IP at one code in SIGNOFF_DIR and return its clock frequency in MHz.
+
+    The deck is name.sp and its waveform is kept as kept_name.
+    """
+    folder = Path(settings["SIGNOFF_DIR"])
+    waveform = folder / post.OSC_FILE
+    kept = folder / kept_name
+
+    # A waveform left from an earlier run would pass for this one
+    waveform.unlink(missing_ok=True)
+    kept.unlink(missing_ok=True)
+
+    try:
+        spice.run(folder, name, deck_lines(title, code, settings, top, osc_deck))
+    except spice.SpiceError as error:
+        raise WholeError(f"code {code}: {error}") from None
+
+    # Checks of the run
+    log = folder / f"{name}.log"
+    if not waveform.is_file():
+        raise WholeError(f"code {code}: the run wrote no {post.OSC_FILE}, see {log}")
+    waveform.rename(kept)
+
+    columns = read_table(kept, post.COLUMNS)
+    final = columns[post.SUPPLY][-1]
+    if abs(final - float(settings["SIGNOFF_VDD"])) > SUPPLY_TOLERANCE:
+        raise WholeError(f"code {code}: the supply ends at {final:.4g} V, not at the corner's {settings['SIGNOFF_VDD']} V")
+    return clock_figures(columns, post.CLOCK, post.SUPPLY, post.CURRENT, post.TIME).freq_mhz
