@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: osc check test signoff tables crossings layout plot clean
+.PHONY: osc check test signoff tables crossings residual layout plot clean
 
 osc: build/gds/whirl_core.gds
 	signoff sim signoff/whirl.toml osc --corner tt --samples 0 --out build/osc
@@ -41,6 +41,15 @@ crossings:
 	-signoff sim sizing/crossings.toml osc loop startup --corner $(CROSSING_CORNERS) \
 	  --at vdd=1.62,1.98 --at temp=-40,125 --samples 0 -j $(JOBS) --out build/crossings > build/crossings.log 2>&1
 	$(PYTHON) -m whirl.crossings build/crossings.log doc/crossings.md build/crossings/netlists
+
+# Outside CI. The model bench at nine process corners, all at 1.8 V and 27 C, then the sweep
+# between them, written to doc/trim_residual.md.
+RESIDUAL_CORNERS := tt,ss,ff,tt_rc_low,tt_rc_high,ss_rc_typical,ss_rc_low,ff_rc_typical,ff_rc_high
+residual: build/gds/whirl_core.gds
+	mkdir -p build
+	signoff sim sizing/residual.toml model --corner $(RESIDUAL_CORNERS) --at vdd=1.8 --at temp=27 \
+	  -j $(JOBS) --out build/residual > build/residual.log 2>&1
+	$(PYTHON) sizing/trim_residual.py
 
 clean:
 	rm -rf build spec .pytest_cache

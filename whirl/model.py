@@ -142,3 +142,48 @@ def residual_pct(frequencies_hz, target_mhz=TARGET_MHZ):
     """Signed error in percent at the best code, and that code."""
     code = best_code(frequencies_hz, target_mhz)
     return (frequencies_hz[code] / (target_mhz * 1e6) - 1) * 100, code
+
+
+@dataclass
+class Residual:
+    error_pct: float
+    code: int
+    mos: float
+    resistor: float
+    capacitor: float
+
+
+def biquadratic(table, x, y):
+    """Quadratic in x through each row of a 3 x 3 table, then in y through the results.
+
+    table[i][j] holds the value at x = -1, 0, +1 (i) and y = -1, 0, +1 (j).
+    """
+    return interpolate(*[interpolate(*column, x) for column in zip(*table)], y)
+
+
+def residual_sweep(k, r_load, c_node, points=21, target_mhz=TARGET_MHZ):
+    """Worst trim residual over process between the corners, and where it falls.
+
+    k[i][j] is the ring constant at MOS corner i (ss, tt, ff) and passive corner j (low, typical, high).
+    r_load[j] maps each code to its load at passive corner j, and c_node[j] is the node capacitance there.
+    The resistor and the capacitor move on their own, and k follows their mean position.
+    """
+    if points < 2:
+        raise ModelError("the sweep needs at least two points an axis")
+    missing = [code for code in CODES for corner in r_load if code not in corner]
+    if missing:
+        raise ModelError(f"the loads lack codes {sorted(set(missing))}")
+    axis = [-1 + 2 * index / (points - 1) for index in range(points)]
+
+    worst = None
+    for mos in axis:
+        for resistor in axis:
+            loads = {code: interpolate(r_load[0][code], r_load[1][code], r_load[2][code], resistor) for code in CODES}
+            for capacitor in axis:
+                ring = biquadratic(k, mos, (resistor + capacitor) / 2)
+                capacitance = interpolate(*c_node, capacitor)
+                frequencies = {code: 1 / (2 * STAGES * ring * loads[code] * capacitance) for code in CODES}
+                error, code = residual_pct(frequencies, target_mhz)
+                if worst is None or abs(error) > abs(worst.error_pct):
+                    worst = Residual(error, code, mos, resistor, capacitor)
+    return worst
