@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: osc check test signoff tables crossings layout plot clean
+.PHONY: osc check test signoff tables crossings layout plot datasheet clean
 
 osc: build/gds/whirl_core.gds
 	signoff sim signoff/whirl.toml osc --corner tt --samples 0 --out build/osc
@@ -41,6 +41,11 @@ crossings:
 	-signoff sim sizing/crossings.toml osc loop startup --corner $(CROSSING_CORNERS) \
 	  --at vdd=1.62,1.98 --at temp=-40,125 --samples 0 -j $(JOBS) --out build/crossings > build/crossings.log 2>&1
 	$(PYTHON) -m whirl.crossings build/crossings.log doc/crossings.md build/crossings/netlists
+
+# Plots of the last full run, which this target does not start. The supply-step plot
+# is added when build/datasheet holds a run of sizing/datasheet.toml.
+datasheet:
+	$(PYTHON) doc/datasheet.py build/signoff/whirl
 
 clean:
 	rm -rf build spec .pytest_cache

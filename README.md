@@ -68,8 +68,8 @@ More figures stand in doc/. "Converter duty under mismatch" has 200-sample recor
 schematic and on the extracted core (duty sigma 0.59 and 0.62 points). "Crossing runs" has osc, loop and startup at 24
 crossings on the extracted core (`make crossings`). "Trim span of the load" has the step
 table over all sixteen codes. "Layout of whirl_core" gives the floorplan and the matching.
-The model and the datasheet are not built yet, and `signoff/pending` lists them with
-every other open item.
+The datasheet's plots are drawn, but its text and the model are not written yet, and
+`signoff/pending` lists them with every other open item.
 
 ## Use
 
@@ -83,6 +83,13 @@ core's drc, lvs and extraction), and prints `signoff/pending`. A full `.ci/run` 
 
 `make tables` rebuilds the sizing tables in `sizing/tables/` from the kit, and
 `make crossings` writes the crossing table. CI runs neither.
+
+`make datasheet` draws the datasheet plots `doc/datasheet_*.png` from the last full run in
+`build/signoff/whirl` and prints the figures that they were drawn from. It starts no
+simulation and fails when that run is missing. The start-up and supply-step benches of
+`sizing/datasheet.toml` run with
+`signoff sim sizing/datasheet.toml wake step --corner tt -j 1 --out build/datasheet`,
+and the supply-step plot is added when that folder exists.
 
 ## Tools
 
@@ -101,4 +108,4 @@ failing item stands in `signoff/pending`.
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest cases, with their inputs in tests/cases/ |
 | layout/ | the gdstk script of the drawn core and its plot |
-| doc/ | the design review table, block notes, the layout and design failure notes |
+| doc/ | the design review table, block notes, the datasheet plots and their script, the layout and design failure notes |

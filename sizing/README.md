@@ -156,3 +156,26 @@ python3 sizing/trim_table.py --core build/extracted/whirl_core.spice
 `--core` takes the netlist that `signoff extract signoff/core.toml whirl_core` writes after `make layout`, and puts it in place of the schematic core in a copy of whirl_top.
 
 The script takes `--run-dir DIR` like the others and uses the same limits of two ngspice processes on one thread each. One corner took 141 to 194 s. It exits non-zero and writes no table when ngspice fails, when a waveform or printed value is missing, when the clock is not steady, when the supply or a trim pin ends at the wrong level, or when a cell, a bench file or the signoff configuration changes while the runs are going.
+
+## Datasheet benches
+
+`datasheet.toml` includes `signoff/whirl.toml` and adds two benches at code 8 for datasheet figures that no row holds. `signoff sim` runs a bench that no row uses, so the file has no rows of its own. Both benches measure the clock from its rising edges at half the supply, with `whirl/response.py`, and fail when a measure can't be made.
+
+`wake` ramps the supply from 0 V in 0.5 us with the sources and load of the osc bench. The start-up time runs from the end of the ramp, where the supply reaches 99.9 % of its level, to the start of the first period from which every later one stays within 1 % of the final period. The final period is the mean over the whole periods in the last 40 % of a 5 us record, and its frequency is printed too.
+
+`step` holds the supply at 1.8 V and steps it up by 100 mV at 3 us and back down at 6 us, with 10 ns edges. The reference and trim pins follow the supply, and the clock load keeps its own steady supply. Each settled period is the mean over the last 40 % of the time before a step or the end of the record, and the bench fails if any period there lies 0.5 % from that mean. For each step the bench prints the largest change of a period from the settled period before it, the number of periods before the period stays within 0.5 % of its new settled value, and the shift between the two settled periods.
+
+Both decks run at a 0.2 ns time step. At the 1 ns step of the osc bench, single periods spread by about 0.25 %, and the clock runs 0.24 % slower (10.4643 MHz in the osc bench of the full run against 10.4893 MHz settled in wake).
+
+| figure at tt | value |
+|---|---|
+| start-up time after the ramp (us) | 0.289 |
+| settled frequency in wake (MHz) | 10.489 |
+| largest period change after the step up (%) | -3.51 |
+| periods until within 0.5 % after the step up | 2 |
+| period shift after the step up (%) | -0.231 |
+| largest period change after the step down (%) | +4.96 |
+| periods until within 0.5 % after the step down | 2 |
+| period shift after the step down (%) | +0.231 |
+
+The figures come from `signoff sim sizing/datasheet.toml wake step --corner tt -j 1 --out build/datasheet`, with the extracted core and the other blocks as schematics. The two benches took 2.9 minutes together on one core. In the wake run the first two periods after the ramp were 5.5 % long and 1.5 % short, and the third was already within 0.13 % of the final period.
