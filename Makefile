@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: osc check test signoff tables crossings residual layout plot clean
+.PHONY: osc check test signoff tables crossings residual layout plot datasheet clean
 
 osc: build/gds/whirl_core.gds
 	signoff sim signoff/whirl.toml osc --corner tt --samples 0 --out build/osc
@@ -50,6 +50,11 @@ residual: build/gds/whirl_core.gds
 	signoff sim sizing/residual.toml model --corner $(RESIDUAL_CORNERS) --at vdd=1.8 --at temp=27 \
 	  -j $(JOBS) --out build/residual > build/residual.log 2>&1
 	$(PYTHON) sizing/trim_residual.py
+
+# Plots of the last full run, which this target does not start. The supply-step plot
+# is added when build/datasheet holds a run of sizing/datasheet.toml.
+datasheet:
+	$(PYTHON) doc/datasheet.py build/signoff/whirl
 
 clean:
 	rm -rf build spec .pytest_cache
