@@ -35,6 +35,7 @@ TRIM_CORNERS = ("tt", "ss", "ff")
 SUPPLY_TEMPS = (-40, 125)
 TEMPS = (-40, -10, 27, 60, 90, 125)
 NOMINAL_FOLDER = "{corner}_temp_27_vdd_1.8"
+RESIDUAL_FOLDER = "{corner}_temp_27.0_vdd_1.8"
 SUPPLY_FOLDER = "{corner}_temp_{temp}_vdd_1.8"
 SAMPLE_FOLDER = re.compile(r"tt_sample_(\d+)")
 
@@ -304,14 +305,17 @@ def mismatch_samples(spec, numbers):
     return np.array(frequency), np.array(duty)
 
 
-def trim_points(spec):
-    """Tried codes of each trim search, and the model's codes where the run has them."""
+def trim_points(spec, residual_spec=None):
+    """Tried codes of each trim search, and the model's codes at 1.8 V and 27 C from the residual run.
+
+    The model bench of the full run works at each corner's own supply and temperature, so only
+    the residual run's model shares the trim search's 1.8 V and 27 C.
+    """
     searches, models = {}, {}
     for corner in TRIM_CORNERS:
         searches[corner] = read_codes(spec / "trim" / NOMINAL_FOLDER.format(corner=corner) / "trim_search.txt")
-        model = spec / "model" / corner / "model_codes.txt"
-        if model.exists():
-            models[corner] = read_codes(model)
+        if residual_spec is not None:
+            models[corner] = read_codes(residual_spec / "model" / RESIDUAL_FOLDER.format(corner=corner) / "model_codes.txt")
     return searches, models
 
 
@@ -446,6 +450,8 @@ def main(arguments=None):
     parser.add_argument("run", nargs="?", type=Path, default=DEFAULT_RUN)
     parser.add_argument("--benches", type=Path, default=DEFAULT_BENCHES,
                         help="run of sizing/datasheet.toml, drawn when the folder exists")
+    parser.add_argument("--residual", type=Path,
+                        help="run of sizing/residual.toml, whose model draws the trim curves")
     parser.add_argument("--out", type=Path, default=OUTPUT)
     options = parser.parse_args(arguments)
 
@@ -461,7 +467,12 @@ def main(arguments=None):
         volts, supply = supply_sweeps(spec)
         celsius, temperature = temp_sweeps(spec)
         frequency, duty = mismatch_samples(spec, sample_numbers(entries, values))
-        searches, models = trim_points(spec)
+        residual_spec = None
+        if options.residual is not None:
+            if not options.residual.is_dir():
+                raise DatasheetError(f"{options.residual}: no such run folder. `make residual` makes it.")
+            residual_spec = options.residual / "spec"
+        searches, models = trim_points(spec, residual_spec)
 
         step = None
         benches = []

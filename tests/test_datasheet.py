@@ -369,21 +369,37 @@ def test_script_draws_four_plots_and_prints_its_table(tmp_path, capsys):
     assert "Model curves: none." in printed_text
 
 
-def test_script_draws_the_model_where_the_run_has_it(tmp_path, capsys):
+def residual_run(folder, broken=None):
+    for corner in datasheet.TRIM_CORNERS:
+        text = "code freq_mhz\n" + "".join(f"{code} {8 + code / 4}\n" for code in range(16))
+        if corner == broken:
+            text = "code freq_mhz\n0 8.0\n1 8."
+        write(folder / "spec" / "model" / f"{corner}_temp_27.0_vdd_1.8" / "model_codes.txt", text)
+    return folder
+
+
+def test_script_draws_the_model_from_the_residual_run(tmp_path, capsys):
     run = made_up_run(tmp_path / "run")
-    write(run / "spec" / "model" / "tt" / "model_codes.txt", "code freq_mhz\n" + "".join(f"{code} {8 + code / 4}\n" for code in range(16)))
-    status, _ = run_script(run, tmp_path)
+    residual = residual_run(tmp_path / "residual")
+    status = datasheet.main([str(run), "--benches", str(tmp_path / "no_benches"), "--residual", str(residual), "--out", str(tmp_path / "png")])
     assert status == 0
-    assert "Model curves: tt." in capsys.readouterr().out
+    assert "Model curves: tt, ss, ff." in capsys.readouterr().out
 
 
 def test_script_fails_on_an_unreadable_model(tmp_path, capsys):
     run = made_up_run(tmp_path / "run")
-    write(run / "spec" / "model" / "ss" / "model_codes.txt", "code freq_mhz\n0 8.0\n1 8.")
-    status, out = run_script(run, tmp_path)
+    residual = residual_run(tmp_path / "residual", broken="ss")
+    status = datasheet.main([str(run), "--benches", str(tmp_path / "no_benches"), "--residual", str(residual), "--out", str(tmp_path / "png")])
     assert status == 1
-    assert not out.exists()
-    assert re.search(r"model/ss/model_codes\.txt: the last line has no end", capsys.readouterr().err)
+    assert not (tmp_path / "png").exists()
+    assert re.search(r"ss_temp_27\.0_vdd_1\.8/model_codes\.txt: the last line has no end", capsys.readouterr().err)
+
+
+def test_script_fails_without_a_named_residual_run(tmp_path, capsys):
+    run = made_up_run(tmp_path / "run")
+    status = datasheet.main([str(run), "--benches", str(tmp_path / "no_benches"), "--residual", str(tmp_path / "none"), "--out", str(tmp_path / "png")])
+    assert status == 1
+    assert "`make residual` makes it" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("missing", [
