@@ -68,8 +68,10 @@ More figures stand in doc/. "Converter duty under mismatch" has 200-sample recor
 schematic and on the extracted core (duty sigma 0.59 and 0.62 points). "Crossing runs" has osc, loop and startup at 24
 crossings on the extracted core (`make crossings`). "Trim span of the load" has the step
 table over all sixteen codes. "Layout of whirl_core" gives the floorplan and the matching.
-The model and the datasheet are not built yet, and `signoff/pending` lists them with
-every other open item.
+"Period-jitter estimate" has the estimate from `.noise` of one schematic stage at tt
+(`whirl/jitter.py`), 26.1 ps with the ring's measured slew, and a seeded transient that
+reads 1.74 to 1.89 times that. The model and the datasheet are not built yet, and
+`signoff/pending` lists them with every other open item.
 
 ## Use
 

@@ -156,3 +156,24 @@ python3 sizing/trim_table.py --core build/extracted/whirl_core.spice
 `--core` takes the netlist that `signoff extract signoff/core.toml whirl_core` writes after `make layout`, and puts it in place of the schematic core in a copy of whirl_top.
 
 The script takes `--run-dir DIR` like the others and uses the same limits of two ngspice processes on one thread each. One corner took 141 to 194 s. It exits non-zero and writes no table when ngspice fails, when a waveform or printed value is missing, when the clock is not steady, when the supply or a trim pin ends at the wrong level, or when a cell, a bench file or the signoff configuration changes while the runs are going.
+
+## Jitter transient
+
+`jitter_transient.py` checks the period-jitter estimate of `whirl/jitter.py` against a seeded transient of the ring. It takes the header of a corner (the model, option, temperature and `.param vdd` lines of a signoff run deck) and runs six decks in one folder, one after the other on one thread.
+
+| deck | what it gives |
+|---|---|
+| replica_op | vtail of the replica loop at vref = vdd - 0.4 V |
+| resistor_noise, stage_noise | the estimate's checks and the stage's differential noise density |
+| node_impedance | the differential impedance seen by a current into one output of the stage |
+| ring_quiet | period, differential slew at every crossing and the numerical floor, without noise |
+| ring_noisy | period sigma over 200 periods with a trrandom current on each of the eight nodes |
+
+The node current is white in the band of the estimate, sized so that each stage sees the estimate's in-band differential noise. The estimate is made with the noiseless ring's own period and slew. The document "Period-jitter estimate" gives the results at tt.
+
+```
+python3 sizing/jitter_transient.py HEADER --run-dir build/jitter_transient/seed1 --seed 1
+python3 sizing/jitter_plot.py build/run/tt --lower 10.44e6 --upper 1.05931e9 --title "One stage at its crossing, tt, code 8"
+```
+
+One seed took 4 minutes 17 s. `jitter_plot.py` draws `doc/jitter_density.png` from the folder of a `python -m whirl.jitter` run.
