@@ -179,3 +179,24 @@ Both decks run at a 0.2 ns time step. At the 1 ns step of the osc bench, single 
 | period shift after the step down (%) | +0.231 |
 
 The figures come from `signoff sim sizing/datasheet.toml wake step --corner tt -j 1 --out build/datasheet`, with the extracted core and the other blocks as schematics. The two benches took 2.9 minutes together on one core. In the wake run the first two periods after the ramp were 5.5 % long and 1.5 % short, and the third was already within 0.13 % of the final period.
+
+## Jitter transient
+
+`jitter_transient.py` checks the period-jitter estimate of `whirl/jitter.py` against a seeded transient of the ring. It takes the header of a corner (the model, option, temperature and `.param vdd` lines of a signoff run deck) and runs six decks in one folder, one after the other on one thread.
+
+| deck | what it gives |
+|---|---|
+| replica_op | vtail of the replica loop at vref = vdd - 0.4 V |
+| resistor_noise, stage_noise | the estimate's checks and the stage's differential noise density |
+| node_impedance | the differential impedance seen by a current into one output of the stage |
+| ring_quiet | period, differential slew at every crossing and the numerical floor, without noise |
+| ring_noisy | period sigma over 200 periods with a trrandom current on each of the eight nodes |
+
+The node current is white in the band of the estimate, sized so that each stage sees the estimate's in-band differential noise. The estimate is made with the noiseless ring's own period and slew. The document "Period-jitter estimate" gives the results at tt.
+
+```
+python3 sizing/jitter_transient.py HEADER --run-dir build/jitter_transient/seed1 --seed 1
+python3 sizing/jitter_plot.py build/run/tt --lower 10.44e6 --upper 1.05931e9 --title "One stage at its crossing, tt, code 8"
+```
+
+One seed took 4 minutes 17 s. `jitter_plot.py` draws `doc/jitter_density.png` from the folder of a `python -m whirl.jitter` run.
