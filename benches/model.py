@@ -10,12 +10,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from whirl import blocks, model, whole  # noqa: E402
+from whirl import blocks, jitter, model, spice, whole  # noqa: E402
 from whirl.waveform import WaveformError  # noqa: E402
 
 REQUIRED = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
 PARAMETER_FILE = "model_parameters.txt"
 CODES_FILE = "model_codes.txt"
+JITTER_FILE = "jitter_estimate.txt"
+
+# The jitter decks bring their own .spiceinit, so they run in a folder of their own
+JITTER_FOLDER = "jitter"
 
 
 def fit(settings):
@@ -54,6 +58,20 @@ def fit(settings):
         **{f"c_{net}_f": value for net, value in zip(blocks.RING_NETS, c_nodes)},
     }
     return parameters, record, r_load
+
+
+def estimate_jitter(settings, record, model_hz):
+    """Period-jitter estimate from .noise of one schematic stage, held at its crossing by its own replica."""
+    folder = Path(settings["SIGNOFF_DIR"]) / JITTER_FOLDER
+    vdd = float(settings["SIGNOFF_VDD"])
+    stage = jitter.run_stage_noise(settings["SIGNOFF_HEADER"], folder, vdd, record["vtail_schematic_v"],
+                                   record["swing_schematic_v"], model.NOMINAL_CODE)
+    estimate = jitter.estimate_jitter(stage.frequency, stage.density, model_hz, jitter.POLE_MULTIPLE * stage.pole_hz,
+                                      record["ring_slew_v_per_s"])
+    lines = [*estimate.lines(), "", "assumptions:", *estimate.assumptions,
+             f"resistor noise {stage.resistor.ratio:.4f} of sqrt(4kTR), node pole {stage.pole_hz:.4g} Hz"]
+    (Path(settings["SIGNOFF_DIR"]) / JITTER_FILE).write_text("\n".join(lines) + "\n")
+    return estimate
 
 
 def write_parameters(folder, parameters, record, r_load):
@@ -95,9 +113,10 @@ def main():
         model_hz = model.frequency(parameters, model.NOMINAL_CODE, temp)
         circuit_mhz = whole.frequency("model_whole", "osc_whole.txt", "whirl-clock model check, whole IP", model.NOMINAL_CODE, settings)
         error = model.error_pct(model_hz, circuit_mhz * 1e6)
+        estimate = estimate_jitter(settings, record, model_hz)
         write_parameters(settings["SIGNOFF_DIR"], parameters, record, r_load)
         write_codes(settings["SIGNOFF_DIR"], parameters, temp)
-    except (blocks.BlockError, whole.WholeError, model.ModelError, WaveformError, OSError) as error:
+    except (blocks.BlockError, whole.WholeError, model.ModelError, spice.SpiceError, WaveformError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
@@ -109,6 +128,7 @@ def main():
     print(f"c_node_ff = {parameters.c_node * 1e15:.6g}")
     print(f"swing_v = {record['swing_v']:.6g}")
     print(f"mismatch_sigma_pct = {model.mismatch_sigma(parameters.load_sigma, parameters.cap_sigma) * 100:.6g}")
+    print(f"jitter_estimate_ps = {estimate.period_jitter_ps:.6g}")
     return 0
 
 
