@@ -50,6 +50,8 @@ shown for reference.
 | supply power (uW) | at most 350 at tt | 275.7 | 205.9 | 385.9 | 275.9 | 275.6 |
 | loop phase margin, worst of codes 0, 8, 15 (deg) | at least 45 | 70.0 | 66.1 | 77.7 | 69.7 | 70.4 |
 | bias start-up ratio, 1 us and 1 ms ramps | 0.95 to 1.05 | 1.000 | 0.9997 | 1.000 | 1.000 | 1.000 |
+| model against the circuit (%) | at most 2 | 0.043 | 0.039 | 0.039 | 0.052 | 0.054 |
+| period-jitter estimate (ps) | none, an estimate | 26.5 | 31.7 | 23.0 | 26.5 | 26.5 |
 
 Under mismatch at tt (30 fixed-seed samples, same run) the frequency sigma is 0.31 % of
 the mean, against the specification's 1 %, and the duty cycle runs from 48.99 to 51.24 %
@@ -64,12 +66,16 @@ spread misses only the stretch goal of 8 %.
 | frequency at tt, extracted core (freq_typ) | 10.4635 MHz | `signoff run signoff/core.toml` |
 | drc (Magic and KLayout), lvs (netgen), pex | pass | `signoff run signoff/core.toml` |
 
-More figures stand in doc/. "Converter duty under mismatch" has 200-sample records at tt on the
-schematic and on the extracted core (duty sigma 0.59 and 0.62 points). "Crossing runs" has osc, loop and startup at 24
-crossings on the extracted core (`make crossings`). "Trim span of the load" has the step
-table over all sixteen codes. "Layout of whirl_core" gives the floorplan and the matching.
-The datasheet's plots are drawn, but its text and the model are not written yet, and
-`signoff/pending` lists them with every other open item.
+The [datasheet](doc/datasheet.md) gives every row with its minimum and maximum over the
+corners, the curves, the frequency model, the trim residual between the corners, the
+start-up and supply-step response, the period-jitter estimate and the area. More figures
+stand in doc/. "Converter duty under mismatch" has 200-sample records at tt on the
+schematic and on the extracted core (duty sigma 0.59 and 0.62 points). "Crossing runs" has
+osc, loop and startup at 24 crossings on the extracted core (`make crossings`). "Trim span
+of the load" has the step table over all sixteen codes. "Layout of whirl_core" gives the
+floorplan and the matching. "Period-jitter estimate" checks the estimate against a seeded
+transient. `signoff/pending` lists the two items still open, the stretch row of the
+temperature spread and the design review's trim-step aim.
 
 ## Use
 
@@ -81,14 +87,16 @@ configuration in `signoff/` (`whirl.toml` for the locked rows, `core.toml` for t
 core's drc, lvs and extraction), and prints `signoff/pending`. A full `.ci/run` took
 7.6 minutes on 8 cores, from a clean clone.
 
-`make tables` rebuilds the sizing tables in `sizing/tables/` from the kit, and
-`make crossings` writes the crossing table. CI runs neither.
+`make tables` rebuilds the sizing tables in `sizing/tables/` from the kit,
+`make crossings` writes the crossing table, and `make residual` runs the model bench at
+nine process corners and writes the document "Trim residual between the corners". CI runs
+none of them.
 
 `make datasheet` draws the datasheet plots `doc/datasheet_*.png` from the last full run in
-`build/signoff/whirl` and prints the figures that they were drawn from. It starts no
-simulation and fails when that run is missing. The start-up and supply-step benches of
-`sizing/datasheet.toml` run with
-`signoff sim sizing/datasheet.toml wake step --corner tt -j 1 --out build/datasheet`,
+`build/signoff/whirl` and the model of `build/residual`, and prints the figures that they
+were drawn from. It starts no simulation and fails when either run is missing. The
+start-up and supply-step benches of `sizing/datasheet.toml` run with
+`signoff sim sizing/datasheet.toml wake step --corner tt -j 2 --out build/datasheet`,
 and the supply-step plot is added when that folder exists.
 
 ## Tools
@@ -102,10 +110,10 @@ failing item stands in `signoff/pending`.
 | folder | contents |
 |---|---|
 | cells/ | one subcircuit a file, with the reason for each size beside the device |
-| benches/ | ngspice decks, their shared sources and the trim search |
-| whirl/ | measurement code that reads ngspice output |
+| benches/ | ngspice decks, their shared sources, the trim search and the model bench |
+| whirl/ | the frequency model, the jitter estimate and the measurement code that reads ngspice output |
 | sizing/ | sweeps of the kit into gm/ID, delay and trim tables, and the tables |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest cases, with their inputs in tests/cases/ |
 | layout/ | the gdstk script of the drawn core and its plot |
-| doc/ | the design review table, block notes, the datasheet plots and their script, the layout and design failure notes |
+| doc/ | the datasheet with its plots and their script, the design review table, block notes, the layout and design failure notes |

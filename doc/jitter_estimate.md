@@ -60,19 +60,20 @@ point of whirl_bias, whirl_opamp and whirl_replica with vref at vdd - swing. `--
 
 ## Results at tt
 
-All runs are at tt, 1.8 V and 27 C, code 8, swing 0.4 V, on the schematic stage. The
-header is the model lines of a `signoff sim signoff/whirl.toml loop --corner tt` deck.
+All runs are at tt, 1.8 V and 27 C, code 8, swing 0.4 V, on the schematic stage with its
+pair and tail written as the drawn fingers. The header is the one that
+`signoff sim signoff/whirl.toml model --corner tt` wrote for the model bench.
 
 | figure | value | deck |
 |---|---|---|
-| vtail of the replica loop | 0.74625 V | replica_op.sp |
+| vtail of the replica loop | 0.75456 V | replica_op.sp |
 | poly noise over sqrt(4kTR) | 1.0000 at 5821.4 ohm | resistor_noise.sp |
 | stage outputs at the crossing | 1.601 V | stage_noise.sp |
-| node pole | 10.59 MHz | stage_noise.sp |
+| node pole | 10.39 MHz | stage_noise.sp |
 
-The density falls as about 1/f^0.8 in power from 3.19 uV/sqrt(Hz) at 1 kHz to
-181 nV/sqrt(Hz) at 1 MHz, which is the flicker noise of the 0.15 um pair. It reads
-59.9 nV/sqrt(Hz) at 10 MHz and falls at 1/f^2 above the node pole, to 0.53 nV/sqrt(Hz) at
+The density falls as about 1/f^0.83 in power from 3.24 uV/sqrt(Hz) at 1 kHz to
+184 nV/sqrt(Hz) at 1 MHz, which is the flicker noise of the 0.15 um pair. It reads
+60.3 nV/sqrt(Hz) at 10 MHz and falls at 1/f^2 above the node pole, to 0.53 nV/sqrt(Hz) at
 1 GHz. Flicker noise still reaches into the band, since the pole lies close to the
 oscillation frequency.
 
@@ -80,18 +81,20 @@ oscillation frequency.
 
 | estimate | rough slew | measured slew |
 |---|---|---|
-| band | 10.44 MHz to 1.059 GHz | 10.81 MHz to 1.059 GHz |
-| sigma_v | 192.2 uV | 189.0 uV |
-| differential slew | 26.24 V/us | 20.50 V/us |
-| sigma_t per edge | 7.325 ps | 9.22 ps |
-| period jitter estimate (8 edges) | 20.72 ps | 26.08 ps |
+| band | 10.44 MHz to 1.039 GHz | 10.71 MHz to 1.039 GHz |
+| sigma_v | 192.2 uV | 189.9 uV |
+| differential slew | 26.24 V/us | 20.47 V/us |
+| sigma_t per edge | 7.326 ps | 9.275 ps |
+| period jitter estimate (8 edges) | 20.72 ps | 26.23 ps |
 
 The rough column is `python -m whirl.jitter build/run/header.spice build/run/tt --vdd 1.8
 --swing 0.4 --code 8 --slew 26.24e6 --frequency 10.44e6`, with the slew of a 0.4 V sine on
 each output at 10.44 MHz. The measured column is the estimate that
-`sizing/jitter_transient.py` makes from the noiseless ring's own period (92.476 ns) and
-slew. The schematic ring swings about 306 mV a side, so its slew is lower than the rough
-figure and its estimate higher.
+`sizing/jitter_transient.py` makes from the noiseless ring's own period (93.38 ns) and
+slew. The schematic ring's outputs do not reach the full 0.4 V in a half period, so its
+slew is lower than the rough figure and its estimate higher. The model bench of
+`signoff run signoff/whirl.toml` makes the same estimate at every corner with the slew of
+its own schematic ring, 26.5 ps at tt (the datasheet lists all five).
 
 ## Transient check
 
@@ -99,18 +102,19 @@ figure and its estimate higher.
 whirl_ring at the same `vtail` and code. A trrandom current source on each of its eight
 nodes carries Gaussian values held for 0.2 ns. Its size gives each stage the estimate's
 in-band differential noise, from an AC run of the node impedance, and comes to
-2.93 pA/sqrt(Hz) a node (sigma 0.147 uA). The ring first runs without noise for its period,
+2.925 pA/sqrt(Hz) a node (sigma 0.146 uA). The ring first runs without noise for its period,
 its slew and the numerical floor, then with noise for 200 periods after 2 us. The periods
 are taken between rising zero crossings of the last stage.
 
 | run | period sigma (ps) | over the estimate |
 |---|---|---|
-| noiseless, 21 periods | 0.023 | |
-| seed 1, 200 periods | 49.26 | 1.89 |
-| seed 2, 200 periods | 45.30 | 1.74 |
-| seed 3, 200 periods | 46.32 | 1.78 |
+| noiseless, 21 periods | 0.019 | |
+| seed 1, 200 periods | 45.33 | 1.73 |
+| seed 2, 200 periods | 48.62 | 1.85 |
+| seed 3, 200 periods | 48.98 | 1.87 |
 
-The transient reads 1.74 to 1.89 times the estimate over three seeds. Each run took about
+The transient reads 1.73 to 1.87 times the estimate over three seeds, each run with
+`python sizing/jitter_transient.py build/run/header.spice --run-dir build/jitter_transient/seedN --seed N`. Each run took about
 4 minutes, and the three figures spread by about what 200 periods allow (5 % a seed). The white sources also put noise below the
 oscillation frequency, and counting it down to 1 kHz would raise sigma_v by 1.43. The rest
 is likely noise that moves an edge between crossings, which the estimate leaves out. The

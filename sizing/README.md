@@ -196,7 +196,7 @@ The node current is white in the band of the estimate, sized so that each stage 
 
 ```
 python3 sizing/jitter_transient.py HEADER --run-dir build/jitter_transient/seed1 --seed 1
-python3 sizing/jitter_plot.py build/run/tt --lower 10.44e6 --upper 1.05931e9 --title "One stage at its crossing, tt, code 8"
+python3 sizing/jitter_plot.py build/run/tt --lower 10.44e6 --upper 1.03936e9 --title "One stage at its crossing, tt, code 8"
 ```
 
 One seed took 4 minutes 17 s. `jitter_plot.py` draws `doc/jitter_density.png` from the folder of a `python -m whirl.jitter` run.
