@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Command bench that fits the frequency model from block runs at one corner and compares it with the whole IP."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -13,7 +12,6 @@ sys.path.insert(0, str(ROOT))
 from whirl import blocks, jitter, model, spice, whole  # noqa: E402
 from whirl.waveform import WaveformError  # noqa: E402
 
-REQUIRED = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
 PARAMETER_FILE = "model_parameters.txt"
 CODES_FILE = "model_codes.txt"
 JITTER_FILE = "jitter_estimate.txt"
@@ -97,15 +95,11 @@ def write_codes(folder, parameters, temp):
 
 
 def main():
-    missing = [name for name in REQUIRED if not os.environ.get(name)]
-    if missing:
-        print(f"benches/model.py: {', '.join(missing)} not set; signoff runs this bench", file=sys.stderr)
-        return 2
-    settings = {name: os.environ[name] for name in REQUIRED}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(settings[name]).is_file():
-            print(f"benches/model.py: {name} names no file ({settings[name]})", file=sys.stderr)
-            return 1
+    try:
+        settings = whole.command_settings("benches/model.py")
+    except whole.SettingsError as error:
+        print(error, file=sys.stderr)
+        return error.status
     temp = float(settings["SIGNOFF_TEMP"])
 
     try:

@@ -15,7 +15,6 @@ from whirl.waveform import WaveformError  # noqa: E402
 
 TOP = Path(os.environ.get("WHIRL_TOP", ROOT / "cells" / "whirl_top.spice"))
 OSC_DECK = Path(os.environ.get("WHIRL_OSC_DECK", ROOT / "benches" / "osc.sp"))
-REQUIRED = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
 
 
 def simulate(code, settings):
@@ -24,19 +23,11 @@ def simulate(code, settings):
 
 
 def main():
-    missing = [name for name in REQUIRED if not os.environ.get(name)]
-    if missing:
-        print(f"benches/trim.py: {', '.join(missing)} not set; signoff runs this bench", file=sys.stderr)
-        return 2
-    settings = {name: os.environ[name] for name in REQUIRED}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(settings[name]).is_file():
-            print(f"benches/trim.py: {name} names no file ({settings[name]})", file=sys.stderr)
-            return 1
-    for path in (TOP, OSC_DECK):
-        if not path.is_file():
-            print(f"benches/trim.py: {path} does not exist", file=sys.stderr)
-            return 1
+    try:
+        settings = whole.command_settings("benches/trim.py", (TOP, OSC_DECK))
+    except whole.SettingsError as error:
+        print(error, file=sys.stderr)
+        return error.status
 
     try:
         result = trim.search(lambda code: simulate(code, settings))

@@ -1,6 +1,4 @@
 import math
-import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -220,23 +218,12 @@ def test_codes_are_four_bits():
 
 # The command bench
 
-def run_bench(folder, **changes):
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not on PATH, and the model bench can't run without it")
-    environment = dict(os.environ)
-    environment.update({
-        "SIGNOFF_HEADER": str(CASES / "stand_in_header.spice"),
-        "SIGNOFF_NETLIST": str(CASES / "stand_in_cells.spice"),
-        "SIGNOFF_DIR": str(folder),
-        "SIGNOFF_VDD": "1.8",
-        "SIGNOFF_TEMP": "27",
-        "SIGNOFF_CORNER": "tt",
-    })
-    environment.update(changes)
-    return subprocess.run([sys.executable, "benches/model.py"], cwd=ROOT, env=environment, capture_output=True, text=True)
+@pytest.fixture
+def run_bench(command_bench):
+    return lambda folder, **changes: command_bench("benches/model.py", folder, **changes)
 
 
-def test_bench_fails_when_a_block_run_fails(tmp_path):
+def test_bench_fails_when_a_block_run_fails(tmp_path, run_bench):
     # The stand-in netlist has no bias, op-amp or core, so the first block run stops in ngspice
     done = run_bench(tmp_path)
     assert done.returncode != 0
@@ -244,13 +231,13 @@ def test_bench_fails_when_a_block_run_fails(tmp_path):
     assert "model bench failed: replica loops: ngspice" in done.stderr
 
 
-def test_bench_without_its_settings_fails(tmp_path):
+def test_bench_without_its_settings_fails(tmp_path, run_bench):
     done = run_bench(tmp_path, SIGNOFF_NETLIST="")
     assert done.returncode == 2
     assert "SIGNOFF_NETLIST not set" in done.stderr
 
 
-def test_bench_with_a_missing_netlist_fails(tmp_path):
+def test_bench_with_a_missing_netlist_fails(tmp_path, run_bench):
     done = run_bench(tmp_path, SIGNOFF_NETLIST=str(tmp_path / "none.spice"))
     assert done.returncode == 1
     assert "names no file" in done.stderr

@@ -1,8 +1,4 @@
-import os
 import re
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -139,25 +135,16 @@ def stand_in_frequency(code):
     return 9.9 / (0.72 + 0.04 * (15 - code))
 
 
-def run_bench(folder, **changes):
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not on PATH, and the trim bench can't run without it")
-    environment = dict(os.environ)
-    environment.update({
-        "SIGNOFF_HEADER": str(CASES / "stand_in_header.spice"),
-        "SIGNOFF_NETLIST": str(CASES / "stand_in_cells.spice"),
-        "SIGNOFF_DIR": str(folder),
-        "SIGNOFF_VDD": "1.8",
-        "SIGNOFF_TEMP": "27",
-        "SIGNOFF_CORNER": "tt",
-        "WHIRL_TOP": str(CASES / "stand_in_top.spice"),
-        "WHIRL_OSC_DECK": str(CASES / "stand_in_osc.sp"),
-    })
-    environment.update(changes)
-    return subprocess.run([sys.executable, "benches/trim.py"], cwd=ROOT, env=environment, capture_output=True, text=True)
+@pytest.fixture
+def run_bench(command_bench):
+    def run(folder, **changes):
+        stand_ins = {"WHIRL_TOP": str(CASES / "stand_in_top.spice"), "WHIRL_OSC_DECK": str(CASES / "stand_in_osc.sp")}
+        return command_bench("benches/trim.py", folder, **{**stand_ins, **changes})
+
+    return run
 
 
-def test_bench_on_the_stand_in(tmp_path):
+def test_bench_on_the_stand_in(tmp_path, run_bench):
     done = run_bench(tmp_path)
     assert done.returncode == 0, done.stderr
     assert done.stderr == ""
@@ -181,7 +168,7 @@ def test_bench_on_the_stand_in(tmp_path):
     assert not (tmp_path / "osc.txt").exists()
 
 
-def test_bench_fails_when_ngspice_fails(tmp_path):
+def test_bench_fails_when_ngspice_fails(tmp_path, run_bench):
     empty = tmp_path / "empty.spice"
     empty.write_text("* no cells\n")
     done = run_bench(tmp_path, SIGNOFF_NETLIST=str(empty))
@@ -190,7 +177,7 @@ def test_bench_fails_when_ngspice_fails(tmp_path):
     assert "code 8: ngspice" in done.stderr
 
 
-def test_bench_fails_without_a_waveform(tmp_path):
+def test_bench_fails_without_a_waveform(tmp_path, run_bench):
     deck = tmp_path / "quiet_osc.sp"
     deck.write_text((CASES / "stand_in_osc.sp").read_text().replace("wrdata osc.txt", "echo no"))
     done = run_bench(tmp_path, WHIRL_OSC_DECK=str(deck))
@@ -199,7 +186,7 @@ def test_bench_fails_without_a_waveform(tmp_path):
     assert "wrote no osc.txt" in done.stderr
 
 
-def test_bench_fails_on_an_error_that_ngspice_only_logs(tmp_path):
+def test_bench_fails_on_an_error_that_ngspice_only_logs(tmp_path, run_bench):
     # ngspice exits with 0 after an unknown command in .control
     deck = tmp_path / "misspelt_osc.sp"
     deck.write_text((CASES / "stand_in_osc.sp").read_text().replace("wrdata osc.txt v(clk) v(vdd) i(vip)", "wrdata osc.txt v(clk) v(vdd) i(vip)\nplotx v(clk)"))
@@ -209,13 +196,13 @@ def test_bench_fails_on_an_error_that_ngspice_only_logs(tmp_path):
     assert "no such command" in done.stderr
 
 
-def test_bench_fails_on_a_supply_off_the_corner(tmp_path):
+def test_bench_fails_on_a_supply_off_the_corner(tmp_path, run_bench):
     done = run_bench(tmp_path, SIGNOFF_VDD="1.62")
     assert done.returncode != 0
     assert "not at the corner's 1.62 V" in done.stderr
 
 
-def test_bench_without_its_settings_fails(tmp_path):
+def test_bench_without_its_settings_fails(tmp_path, run_bench):
     done = run_bench(tmp_path, SIGNOFF_HEADER="")
     assert done.returncode != 0
     assert "SIGNOFF_HEADER not set" in done.stderr

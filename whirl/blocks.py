@@ -70,6 +70,20 @@ def run(settings, name, title, body, control):
         raise BlockError(f"{title}: {error}") from None
 
 
+def echo(name, vector=None):
+    return f'echo "{name} = $&{vector or name}"'
+
+
+def positive_values(settings, name, title, body, control, names, unit):
+    """Run a deck and read its printed values, each of which must be above zero."""
+    text = run(settings, name, title, body, control)
+    found = values(text, names, f"the {title} run")
+    for figure, value in found.items():
+        if value <= 0:
+            raise BlockError(f"the {title} run gives {figure} = {value:.4g} {unit}")
+    return found
+
+
 def values(text, names, title):
     try:
         return spice.printed(text, names, title)
@@ -99,10 +113,7 @@ def loop(settings, vdd):
     ]
     control = [
         "op",
-        'echo "vtail = $&v(vtail)"',
-        'echo "rep = $&v(rep)"',
-        'echo "vtail_schematic = $&v(vtail_schematic)"',
-        'echo "rep_schematic = $&v(rep_schematic)"',
+        *[echo(name, f"v({name})") for name in ("vtail", "rep", "vtail_schematic", "rep_schematic")],
     ]
     text = run(settings, "model_loop", "replica loops", body, control)
     found = values(text, ("vtail", "rep", "vtail_schematic", "rep_schematic"), "the loop run")
@@ -154,13 +165,13 @@ def loads(settings, vdd, temp, swing, swing_schematic):
         for code in range(2 ** BITS):
             control += [f"alter vtrim{bit} dc={vdd * level:.6g}" for bit, level in enumerate(bits(code))]
             name = f"r_code{code}_temp{temp_name(point)}"
-            control += ["op", f"let {name} = {swing:.6g}/i(vrep)", f'echo "{name} = $&{name}"']
+            control += ["op", f"let {name} = {swing:.6g}/i(vrep)", echo(name)]
             names.append(name)
 
     # the corner's temperature, code 8
     control.append(f"option temp={temp:g}")
     control += [f"alter vtrim{bit} dc={vdd * level:.6g}" for bit, level in enumerate(bits(NOMINAL_CODE))]
-    control += ["op", f"let r_schematic = {swing_schematic:.6g}/i(vout)", 'echo "r_schematic = $&r_schematic"']
+    control += ["op", f"let r_schematic = {swing_schematic:.6g}/i(vout)", echo("r_schematic")]
     names.append("r_schematic")
 
     # other supplies, with the pins and rep moved along
@@ -168,14 +179,10 @@ def loads(settings, vdd, temp, swing, swing_schematic):
         control += [f"alter vsupply dc={point}", f"alter vrep dc={point - swing:.6g}"]
         control += [f"alter vtrim{bit} dc={point * level:.6g}" for bit, level in enumerate(bits(NOMINAL_CODE))]
         name = f"r_supply{supply_name(point)}"
-        control += ["op", f"let {name} = {swing:.6g}/i(vrep)", f'echo "{name} = $&{name}"']
+        control += ["op", f"let {name} = {swing:.6g}/i(vrep)", echo(name)]
         names.append(name)
 
-    text = run(settings, "model_loads", "loads", body, control)
-    found = values(text, names, "the load run")
-    for name, value in found.items():
-        if value <= 0:
-            raise BlockError(f"the load run gives {name} = {value:.4g} ohm")
+    found = positive_values(settings, "model_loads", "load", body, control, names, "ohm")
 
     r_load = {point: {code: found[f"r_code{code}_temp{temp_name(point)}"] for code in range(2 ** BITS)} for point in LOAD_TEMPS}
     supply = {point: found[f"r_supply{supply_name(point)}"] for point in SUPPLIES}
@@ -253,16 +260,12 @@ def node_capacitance(settings, vdd):
             f"alter {source} acmag=1",
             f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
             f"let {name} = imag(1/v({node}))/(2*pi*{CAP_FREQUENCY:g})",
-            f'echo "{name} = $&{name}"',
+            echo(name),
             f"alter {source} acmag=0",
         ]
         names.append(name)
 
-    text = run(settings, "model_capacitance", "node capacitance", body, control)
-    found = values(text, names, "the capacitance run")
-    for name, value in found.items():
-        if value <= 0:
-            raise BlockError(f"the capacitance run gives {name} = {value:.4g} F")
+    found = positive_values(settings, "model_capacitance", "capacitance", body, control, names, "F")
     extracted = [found[f"c_{net}"] for net in RING_NETS]
     return sum(extracted) / len(extracted), extracted, found["c_schematic"]
 
@@ -301,10 +304,7 @@ def ring(settings, vdd, vtail, swing):
         "meas tran slope_n find slope_n_wave at=$&last",
         "let early = (middle - first)",
         "let late = (last - middle)",
-        'echo "early = $&early"',
-        'echo "late = $&late"',
-        'echo "slope_p = $&slope_p"',
-        'echo "slope_n = $&slope_n"',
+        *[echo(name) for name in ("early", "late", "slope_p", "slope_n")],
     ]
     text = run(settings, "model_ring", "schematic ring", body, control)
     found = values(text, ("early", "late", "slope_p", "slope_n"), "the ring run")
@@ -343,7 +343,7 @@ def kit_coefficients(settings):
     """The kit's mismatch coefficients and resistor sheet values at this corner, read back through ngspice."""
     body = [f"vparameter_{name} parameter_{name} 0 {{{parameter}}}" for name, parameter in KIT_PARAMETERS.items()]
     body += [f"rparameter_{name} parameter_{name} 0 1meg" for name in KIT_PARAMETERS]
-    control = ["op"] + [f'echo "{name} = $&v(parameter_{name})"' for name in KIT_PARAMETERS]
+    control = ["op"] + [echo(name, f"v(parameter_{name})") for name in KIT_PARAMETERS]
     text = run(settings, "model_kit", "kit coefficients", body, control)
     return values(text, tuple(KIT_PARAMETERS), "the kit run")
 

@@ -107,29 +107,34 @@ def _listed(values, joint=", "):
     return joint.join(f"{value:g}" for value in values)
 
 
-def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in BENCHES:
-        print(f"usage: python3 -m whirl.post {'|'.join(BENCHES)}", file=sys.stderr)
+def run_bench(program, benches, arguments):
+    """Print the figures of one bench, read from its run folder, or fail with a reason."""
+    if len(arguments) != 1 or arguments[0] not in benches:
+        print(f"usage: python3 -m {program} {'|'.join(benches)}", file=sys.stderr)
         return 2
     name = arguments[0]
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print(f"whirl.post {name}: SIGNOFF_DIR is not set, so there is no run folder to read", file=sys.stderr)
+        print(f"{program} {name}: SIGNOFF_DIR is not set, so there is no run folder to read", file=sys.stderr)
         return 1
 
     try:
-        figures = BENCHES[name](Path(folder))
+        figures = benches[name](Path(folder))
     except (WaveformError, OSError) as error:
-        print(f"whirl.post {name} failed: {error}", file=sys.stderr)
+        print(f"{program} {name} failed: {error}", file=sys.stderr)
         return 1
 
     for figure, value in figures.items():
         if not math.isfinite(value):
-            print(f"whirl.post {name} failed: {figure} is not finite", file=sys.stderr)
+            print(f"{program} {name} failed: {figure} is not finite", file=sys.stderr)
             return 1
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}")
     return 0
+
+
+def main(arguments):
+    return run_bench("whirl.post", BENCHES, arguments)
 
 
 if __name__ == "__main__":

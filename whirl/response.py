@@ -1,14 +1,12 @@
 """Start-up and supply-step figures of the datasheet benches, from the clock waveforms in $SIGNOFF_DIR."""
 
-import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from whirl.post import CLOCK, COLUMNS, CURRENT, SUPPLY, TIME
+from whirl.post import CLOCK, COLUMNS, CURRENT, SUPPLY, TIME, run_bench
 from whirl.waveform import WaveformError, clock_figures, crossings, read_table
 
 # Bench files
@@ -158,28 +156,7 @@ BENCHES = {"wake": wake, "step": step}
 
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in BENCHES:
-        print(f"usage: python3 -m whirl.response {'|'.join(BENCHES)}", file=sys.stderr)
-        return 2
-    name = arguments[0]
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print(f"whirl.response {name}: SIGNOFF_DIR is not set, so there is no run folder to read", file=sys.stderr)
-        return 1
-
-    try:
-        figures = BENCHES[name](Path(folder))
-    except (WaveformError, OSError) as error:
-        print(f"whirl.response {name} failed: {error}", file=sys.stderr)
-        return 1
-
-    for figure, value in figures.items():
-        if not math.isfinite(value):
-            print(f"whirl.response {name} failed: {figure} is not finite", file=sys.stderr)
-            return 1
-    for figure, value in figures.items():
-        print(f"{figure} = {value:.6g}")
-    return 0
+    return run_bench("whirl.response", BENCHES, arguments)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Runs of the whole IP, from whirl_top and the osc bench, inside a command bench."""
 
+import os
 import re
 from pathlib import Path
 
@@ -20,8 +21,32 @@ PROJECT_ROOT = re.compile(r"\$ROOT\b|\$\{ROOT\}")
 END = re.compile(r"^\s*\.end\s*$", re.I)
 
 
+REQUIRED = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
+
+
 class WholeError(Exception):
     pass
+
+
+class SettingsError(Exception):
+    def __init__(self, message, status):
+        super().__init__(message)
+        self.status = status
+
+
+def command_settings(program, paths=()):
+    """The settings that signoff gives a command bench, with its header and netlist checked."""
+    missing = [name for name in REQUIRED if not os.environ.get(name)]
+    if missing:
+        raise SettingsError(f"{program}: {', '.join(missing)} not set; signoff runs this bench", 2)
+    settings = {name: os.environ[name] for name in REQUIRED}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(settings[name]).is_file():
+            raise SettingsError(f"{program}: {name} names no file ({settings[name]})", 1)
+    for path in paths:
+        if not Path(path).is_file():
+            raise SettingsError(f"{program}: {path} does not exist", 1)
+    return settings
 
 
 def until_end(lines):

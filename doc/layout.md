@@ -60,12 +60,14 @@ its row names another run.
 | freq_typ on the extracted core | 10.4635 MHz, against 10.1268 to 10.7532 |
 | fault layout_missing_via | caught by lvs |
 | frequency and duty with the extracted core, `signoff run signoff/whirl.toml` | 10.4643 MHz, 50.19 % |
-| frequency with the schematic core and no wire loads, `signoff sim signoff/core.toml osc --corner tt --schematic --samples 0` | 10.764 MHz |
+| frequency with the schematic core and no wire loads, `signoff sim signoff/core.toml osc --corner tt --schematic --samples 0` | 10.660 MHz |
 
 The extracted wiring adds 13 to 20 fF to each ring node, from `signoff extract
 signoff/core.toml whirl_core`. About 40 % of it couples to the nodes of the previous and
 the next stage, which swing 45 degrees away, and under 15 % to the other ring nodes. The
-2.8 % between the schematic and the extracted core is this wiring. The resistor model
+1.9 % between the schematic and the extracted core is this wiring. The gap read 2.8 %
+while the schematic wrote each pair and tail device as one transistor, and the rest was
+the kit's width bins, as the note "Model fast at the fast corner" explains. The resistor model
 plays no part in it. Magic writes each drawn strip as res_high_po_1p41, and the five
 strips of one load at code 8 read 19.85 kOhm in that model and in the generic
 res_high_po alike (a one-off operating point at tt and 27 C with 1 V across each chain,

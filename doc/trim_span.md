@@ -51,7 +51,7 @@ The table comes from the extracted core at tt, 1.8 V and 27 C, made by `python s
 
 The largest step is 6.77 %, from code 14 to 15, so a die anywhere in the table's range can stay up to 3.39 % off after trim. The corners land between codes 1 and 13, and there the largest step is 5.87 % (code 12 to 13), a bound of 2.94 % for a die between the corners. Both exceed the 2 % that the design review aimed at, and the pending list carries the step goal.
 
-The schematic table (`python sizing/trim_table.py`, file `sizing/tables/trim_steps_tt.csv`) has the same steps within 0.13 point. Its code 8 runs at 10.764 MHz, because the node capacitor was cut to make room for the drawn wiring.
+The schematic table (`python sizing/trim_table.py`, file `sizing/tables/trim_steps_tt.csv`) has the same steps within 0.10 point. Its code 8 runs at 10.660 MHz, because the node capacitor was cut to make room for the drawn wiring.
 
 ## Trim row at five corners
 

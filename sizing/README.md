@@ -112,28 +112,28 @@ The load resistance comes from an operating point of sixteen whirl_load instance
 
 ### Results
 
-The committed `tables/trim_steps_tt.csv`, from the schematic core with no wire loads, reads as follows.
+The committed `tables/trim_steps_tt.csv`, from the schematic core with no wire loads and with its pair and tail devices written as their drawn fingers, reads as follows.
 
 | code | R_L / R_L(8) | frequency (MHz) | step (%) |
 |---|---|---|---|
-| 0 | 1.3562 | 7.9643 |  |
-| 1 | 1.3121 | 8.2135 | 3.13 |
-| 2 | 1.2676 | 8.4982 | 3.47 |
-| 3 | 1.2234 | 8.7857 | 3.38 |
-| 4 | 1.1784 | 9.1373 | 4.00 |
-| 5 | 1.1337 | 9.4774 | 3.72 |
-| 6 | 1.0890 | 9.8582 | 4.02 |
-| 7 | 1.0441 | 10.2590 | 4.07 |
-| 8 | 1.0000 | 10.7638 | 4.92 |
-| 9 | 0.9544 | 11.2567 | 4.58 |
-| 10 | 0.9092 | 11.8057 | 4.88 |
-| 11 | 0.8632 | 12.4096 | 5.12 |
-| 12 | 0.8198 | 13.0652 | 5.28 |
-| 13 | 0.7730 | 13.8277 | 5.84 |
-| 14 | 0.7275 | 14.6707 | 6.10 |
-| 15 | 0.6800 | 15.6581 | 6.73 |
+| 0 | 1.3562 | 7.8802 |  |
+| 1 | 1.3121 | 8.1281 | 3.15 |
+| 2 | 1.2676 | 8.4101 | 3.47 |
+| 3 | 1.2234 | 8.6954 | 3.39 |
+| 4 | 1.1784 | 9.0445 | 4.01 |
+| 5 | 1.1337 | 9.3817 | 3.73 |
+| 6 | 1.0890 | 9.7606 | 4.04 |
+| 7 | 1.0441 | 10.1581 | 4.07 |
+| 8 | 1.0000 | 10.6603 | 4.94 |
+| 9 | 0.9544 | 11.1496 | 4.59 |
+| 10 | 0.9092 | 11.6948 | 4.89 |
+| 11 | 0.8632 | 12.2957 | 5.14 |
+| 12 | 0.8198 | 12.9481 | 5.31 |
+| 13 | 0.7730 | 13.7065 | 5.86 |
+| 14 | 0.7275 | 14.5425 | 6.10 |
+| 15 | 0.6800 | 15.5262 | 6.76 |
 
-R_L runs from 13.59 kOhm at code 15 to 27.10 kOhm at code 0. Every step is positive, so the code has no reversal. The steps grow from 3.13 % to 6.73 % with the code, because the unit is a fixed resistance while R_L falls with the code. The step from 7 to 8 is larger than the steps on either side, as bit 3 takes over from bits 0 to 2. Code 8 runs at 10.764 MHz here, above the target, because the node capacitor leaves room for the drawn wiring. `tables/trim_steps_tt_extracted.csv` holds the same table on the extracted core, and the document "Trim span of the load" reads it.
+R_L runs from 13.59 kOhm at code 15 to 27.10 kOhm at code 0. Every step is positive, so the code has no reversal. The steps grow from 3.15 % to 6.76 % with the code, because the unit is a fixed resistance while R_L falls with the code. The step from 7 to 8 is larger than the steps on either side, as bit 3 takes over from bits 0 to 2. Code 8 runs at 10.660 MHz here, above the target, because the node capacitor leaves room for the drawn wiring. `tables/trim_steps_tt_extracted.csv` holds the same table on the extracted core, and the document "Trim span of the load" reads it.
 
 The corner tables below were run with `--corner` on an earlier schematic (21.7 um node capacitor, the first converter), and they are not kept in the repository. The trim row of `signoff/whirl.toml` now gives the corners' landing codes on the extracted core.
 
