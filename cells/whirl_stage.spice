@@ -3,7 +3,8 @@
 
 * pair, 10 uA a side at the crossing in moderate inversion (gm/ID near 20)
 * Each device is written as the two fingers that the layout draws, so that the kit's
-* 3 um and 4 um bins apply here as in the extracted core. One 6 um device ran 4 % fast at ff.
+* 3 um and 4 um bins apply here as in the extracted core. Written as one 6 um device,
+* the schematic ring ran 6 % faster than the drawn one at ff.
 xpair_p_a outn inp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.495 as=0.495 pd=3.33 ps=3.33
 xpair_p_b outn inp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.495 as=0.495 pd=3.33 ps=3.33
 xpair_n_a outp inn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.495 as=0.495 pd=3.33 ps=3.33
