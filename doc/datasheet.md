@@ -80,8 +80,9 @@ each is in brackets. Rows that the specification sets at tt alone have one figur
 | bias start-up ratio, 1 us and 1 ms ramps | 0.95 to 1.05 | 0.9997 (ss) | 1.000 | 1.000 (ff) | met |
 | model against the circuit (%) | at most 2 | 0.039 (ff) | 0.043 | 0.054 (fs) | met |
 
-The same run gives these figures of the osc and trim benches at each corner. Frequency and
-power hold at tt only, and trim takes up the other corners.
+The same run gives these figures of the osc and trim benches at each corner. The
+specification holds frequency and power at tt only, and the trim takes up the other
+corners.
 
 | corner | frequency at code 8 (MHz) | power (uW) | untrimmed (%) | trim code |
 |---|---|---|---|---|
@@ -116,6 +117,8 @@ and ff with them low.
 ![Clock period through a 100 mV supply step at tt](datasheet_step.png)
 
 ![Drawn whirl_core](whirl_core.png)
+
+`make plot` draws the core from the GDS that `make layout` writes.
 
 ## Start-up and supply step
 
