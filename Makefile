@@ -53,7 +53,7 @@ residual: build/gds/whirl_core.gds
 
 # Plots of the last full run, which this target does not start. The supply-step plot
 # is added when build/datasheet holds a run of sizing/datasheet.toml.
-datasheet:
+datasheet: plot
 	$(PYTHON) doc/datasheet.py build/signoff/whirl --residual build/residual
 
 clean:

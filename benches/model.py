@@ -29,7 +29,7 @@ def fit(settings):
     r_load, r_schematic, supply = blocks.loads(settings, vdd, temp, bias["swing"], bias["swing_schematic"])
     c_node, c_nodes, c_schematic = blocks.node_capacitance(settings, vdd)
     period, slew = blocks.ring(settings, vdd, bias["vtail_schematic"], bias["swing_schematic"])
-    coefficients = blocks.kit_coefficients(settings)
+    coefficients = blocks.kit_coefficients(settings, blocks.load_width())
     load_sigma, cap_sigma = blocks.mismatch_sigmas(coefficients)
 
     tc1, tc2 = model.temperature_coefficients({point: r_load[point][model.NOMINAL_CODE] for point in blocks.LOAD_TEMPS})

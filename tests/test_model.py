@@ -157,9 +157,14 @@ def test_mismatch_of_one_strip_and_of_the_ring():
 
 def test_mismatch_of_the_load_from_its_strips():
     coefficients = {"body_coefficient": 0.0206, "head_coefficient": 0.063, "cap_coefficient": 0.0047,
-                    "sheet_ohm": 325.0, "head_scale": 1.0, "poly_cd": 0.0}
+                    "ohm_per_um": 230.0, "head_ohm": 300.0}
     load, cap = blocks.mismatch_sigmas(coefficients)
-    assert 0.001 < load < 0.004
+
+    # five strips of 1.41 um at code 8, worked out strip by strip
+    strips = [16.53, 9.57, 5.90, 24.07, 24.07]
+    variance = sum((230 * length * 0.0206 / (1.41 * length) ** 0.5) ** 2 + (300 * 0.063 / 1.41 ** 0.5) ** 2 for length in strips)
+    assert load == pytest.approx(variance ** 0.5 / sum(230 * length + 300 for length in strips))
+    assert blocks.load_width() == 1.41
     assert cap == pytest.approx(0.0047 / 21.4, rel=1e-6)
 
 

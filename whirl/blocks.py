@@ -327,25 +327,37 @@ KIT_PARAMETERS = {
     "body_coefficient": "sw_mm_sky130_fd_pr__res_high_po",
     "head_coefficient": "sw_mm_sky130_fd_pr__res_generic_po_head",
     "cap_coefficient": "sw_mm_cmim",
-    "sheet_ohm": "sw_sky130_fd_pr__res_high_po_rs",
-    "head_scale": "sw_poly_head_res",
-    "poly_cd": "sw_polycd",
 }
 
-# Head term of res_high_po as the kit writes it, ohm um
-HEAD_OHM_UM = 345.8312
+# Two strips of the load's width split its resistance into a part per length and the heads
+SHORT_STRIP = 10.0
+LONG_STRIP = 20.0
 
 LOAD_STRIP = re.compile(r"^\s*x(\w+)\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__res_high_po\s+w=(\S+)\s+l=(\S+)", re.I)
 MIM = re.compile(r"^\s*xcap_p\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+w=(\S+)\s+l=(\S+)", re.I)
 
 
-def kit_coefficients(settings):
-    """The kit's mismatch coefficients and resistor sheet values at this corner, read back through ngspice."""
+def kit_coefficients(settings, width):
+    """The kit's mismatch coefficients at this corner, and res_high_po per um and per pair of heads at this width."""
     body = [f"vparameter_{name} parameter_{name} 0 {{{parameter}}}" for name, parameter in KIT_PARAMETERS.items()]
     body += [f"rparameter_{name} parameter_{name} 0 1meg" for name in KIT_PARAMETERS]
+    body += [
+        "vshort short 0 1",
+        f"xshort short 0 0 sky130_fd_pr__res_high_po w={width:g} l={SHORT_STRIP:g}",
+        "vlong long 0 1",
+        f"xlong long 0 0 sky130_fd_pr__res_high_po w={width:g} l={LONG_STRIP:g}",
+    ]
     control = ["op"] + [echo(name, f"v(parameter_{name})") for name in KIT_PARAMETERS]
+    # A source that drives current into the strip reads a negative branch current
+    control += ["let r_short = -1/i(vshort)", "let r_long = -1/i(vlong)", echo("r_short"), echo("r_long")]
     text = run(settings, "model_kit", "kit coefficients", body, control)
-    return values(text, tuple(KIT_PARAMETERS), "the kit run")
+    found = values(text, (*KIT_PARAMETERS, "r_short", "r_long"), "the kit run")
+
+    per_um = (found["r_long"] - found["r_short"]) / (LONG_STRIP - SHORT_STRIP)
+    heads = found["r_short"] - per_um * SHORT_STRIP
+    if per_um <= 0 or heads <= 0:
+        raise BlockError(f"the kit run splits res_high_po into {per_um:.4g} ohm/um and {heads:.4g} ohm of heads")
+    return {name: found[name] for name in KIT_PARAMETERS} | {"ohm_per_um": per_um, "head_ohm": heads}
 
 
 def strips(path=CELLS / "whirl_load.spice"):
@@ -368,17 +380,25 @@ def node_capacitor(path=CELLS / "whirl_stage.spice"):
     raise BlockError(f"{path} has no node capacitor xcap_p")
 
 
+def load_width():
+    widths = {width for width, _ in strips().values()}
+    if len(widths) != 1:
+        raise BlockError(f"the load's strips have widths {sorted(widths)}, where the mismatch term takes one")
+    return widths.pop()
+
+
 def mismatch_sigmas(coefficients):
-    """Relative sigma of one load at code 8 and of one node capacitor."""
+    """Relative sigma of one load at code 8 and of one node capacitor.
+
+    The intercept of the two-strip run stands for the heads, so the body's few tenths of a
+    micron beyond its drawn length count with them.
+    """
     widths_lengths = strips()
     sigmas, total = [], 0.0
     for name in NOMINAL_PATH:
         width, length = widths_lengths[name]
-
-        # body and heads as the kit's res_high_po sizes them
-        effective_width = width - 0.001 + coefficients["poly_cd"] * 2e6 + 2 * coefficients["poly_cd"]
-        body = coefficients["sheet_ohm"] * (length + 0.247) / effective_width
-        head = HEAD_OHM_UM * coefficients["head_scale"] / (effective_width + 0.1558)
+        body = coefficients["ohm_per_um"] * length
+        head = coefficients["head_ohm"]
         sigmas.append(strip_sigma(width, length, body, head, coefficients["body_coefficient"], coefficients["head_coefficient"]))
         total += body + head
     load = math.sqrt(sum(sigma * sigma for sigma in sigmas)) / total
@@ -386,4 +406,3 @@ def mismatch_sigmas(coefficients):
     width, length = node_capacitor()
     cap = coefficients["cap_coefficient"] / math.sqrt(width * length)
     return load, cap
-

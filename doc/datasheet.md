@@ -162,7 +162,7 @@ k is measured at each corner's own supply and temperature, so the model's temper
 covers the load alone. The code-8 load rises 8.5 % from -40 to 125 C at tt. k at 1.8 V and
 27 C with typical passives runs from 0.6128 (ff) to 0.6267 (ss) in the residual run, and
 the ff corner's k rises from 0.6149 at 1.8 V and 27 C to 0.6310 at 1.98 V and 125 C.
-The mismatch term from the loads and capacitors alone is 0.080 % of f, against the 0.31 %
+The mismatch term from the loads and capacitors alone is 0.087 % of f, against the 0.31 %
 of the 30-sample run. The pair and tail mismatch, which the term leaves out, carry the
 rest.
 
