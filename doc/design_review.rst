@@ -30,8 +30,11 @@ a table that the project runs.
      - high
      - Unit, fixed section and the typical code-8 frequency placed so each corner lands
        near a code. The fallback moves bit 3 to a switched MIM section.
-     - ``trim`` bench at all five corners (row ``trimmed_error``). A model sweep of
-       the residual between corners is not built yet and is listed as pending.
+     - ``trim`` bench at all five corners (row ``trimmed_error``), and the model's
+       sweep of the residual between nine process corners (``make residual``, document
+       "Trim residual between the corners"). The corners land within 1.49 %, and a die
+       between them can stay up to 3.10 % off, so the fallback's aim stays open in the
+       pending list.
    * - 3
      - 25 um PMOS switches add 13 to 31 fF per tap. With the MSB segment far from vdd the
        7 to 8 step becomes 9.3 % and some steps reverse.
@@ -151,10 +154,13 @@ found four faults that the drawn core would have frozen in.
        R_L at about 1.33 and 0.79 of code 8 on the extracted core (a span of 1.68, and
        1.75 on the earlier schematic), so the span is not wider than needed. A refit with a
        3.6 % unit left ff 4.66 % fast and was dropped. The 4.45 % unit stays, and the
-       largest step is 6.77 % (5.87 % between the corners, a bound of 2.94 %), which
-       stays open in the pending list.
+       largest step is 6.77 % (5.87 % between the corners, a bound of 2.94 %). The
+       model's sweep between the corners finds a worst residual of 3.10 %. Both stay
+       open in the pending list, out of reach after three attempts with equal steps in
+       ohms.
      - Step table over sixteen codes on the extracted core and the row
-       ``trimmed_error`` at five corners, both in "Trim span of the load".
+       ``trimmed_error`` at five corners, both in "Trim span of the load", and the
+       model's sweep of the residual (``make residual``).
    * - 11
      - After a 0.5 us supply ramp one 62 ns period came at 0.63 us, before the clock
        settled.
@@ -162,6 +168,7 @@ found four faults that the drawn core would have frozen in.
      - No change aimed at it. With the AC-coupled converter of finding 8 the short
        pulse is gone at tt. The first clock edge comes at 0.59 us and the first two
        periods are 97.4 and 94.3 ns against 95.6 ns settled. A clock-ready output or a
-       gated start is later work, and the datasheet must state the settling time.
+       gated start is later work. The datasheet states the start-up time, 0.29 us after
+       the ramp at tt from the ``wake`` bench.
      - The ``osc`` waveform after the ramp at tt, from ``signoff run
        signoff/whirl.toml``, read edge by edge.
