@@ -85,7 +85,7 @@ frequency, duty cycle, swing and power. `make check` is the test command. It run
 pytest cases of the measurement code, draws the core, then runs `signoff run` on every
 configuration in `signoff/` (`whirl.toml` for the locked rows, `core.toml` for the drawn
 core's drc, lvs and extraction), and prints `signoff/pending`. A full `.ci/run` took
-7.6 minutes on 8 cores, from a clean clone.
+9.5 minutes on 8 cores, from a clean clone with an empty HOME.
 
 `make tables` rebuilds the sizing tables in `sizing/tables/` from the kit,
 `make crossings` writes the crossing table, and `make residual` runs the model bench at
