@@ -194,7 +194,10 @@ ngspice has no periodic noise analysis, so the period jitter is an estimate. The
 bench takes `.noise` of one schematic stage held at its crossing by its own replica,
 integrates the differential density from the clock frequency to 100 node poles, divides by
 the differential slew of its schematic ring at the crossing and adds eight crossings a
-period in power. The document "Period-jitter estimate" gives the method.
+period in power. The specification names the replica half-cell biased at its crossing.
+The replica's own gate sits at vdd, so a whole stage with both gates at the crossing stands
+in for two such halves, and its differential noise is what the next pair sees. The
+document "Period-jitter estimate" gives the method.
 
 | corner | period-jitter estimate (ps) |
 |---|---|
