@@ -49,8 +49,6 @@ COLUMNS = ("code", "r_load_ohm", "r_ratio", "freq_mhz", "step_pct")
 TRIM_FILE = "trim.txt"
 TRIM_PINS = tuple(f"v(trim{bit})" for bit in range(BITS))
 
-# Settings of the kit's spinit and of the signoff runs
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 INCLUDE = re.compile(r"^(\s*\.inc\w*\s+)[\"']?([^\"'\s]+)[\"']?(.*)$", re.I)
 END = re.compile(r"^\s*\.end\s*$", re.I)
@@ -186,9 +184,7 @@ def load_deck(corner):
 
 
 def run_deck(name, lines, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    return spice.run(folder, name, lines)
+    return spice.run_in_folder(folder, name, lines)
 
 
 def load_resistances(corner, run_dir):

@@ -30,3 +30,15 @@ def command_bench():
         return subprocess.run([sys.executable, script], cwd=ROOT, env=environment, capture_output=True, text=True)
 
     return run
+
+
+@pytest.fixture
+def post_module():
+    """Runs a post module on a run folder the way a bench's post line does, with a bare environment."""
+
+    def run(module, bench, folder):
+        environment = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(folder)}
+        return subprocess.run([sys.executable, "-m", module, bench], cwd=ROOT, env=environment,
+                              capture_output=True, text=True)
+
+    return run

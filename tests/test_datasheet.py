@@ -2,8 +2,6 @@ import importlib.util
 import re
 import shutil
 import struct
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -78,10 +76,9 @@ def step_clock():
                          [0.0, 1.8, 1.8, high, high, 1.8])
 
 
-def run_response(bench, folder):
-    environment = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(folder)}
-    return subprocess.run([sys.executable, "-m", "whirl.response", bench], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
+@pytest.fixture
+def run_response(post_module):
+    return lambda bench, folder: post_module("whirl.response", bench, folder)
 
 
 def printed(done):
@@ -98,7 +95,7 @@ def test_committed_clocks_are_the_made_up_ones(tmp_path):
 
 # wake
 
-def test_startup_to_the_period_that_stays_within_one_percent(tmp_path):
+def test_startup_to_the_period_that_stays_within_one_percent(tmp_path, run_response):
     shutil.copy(WAKE_CASE, tmp_path / response.WAKE_FILE)
     figures = printed(run_response("wake", tmp_path))
     assert list(figures) == ["startup_us", "freq_mhz"]
@@ -111,7 +108,7 @@ def test_startup_counts_from_the_end_of_the_ramp():
     assert response.ramp_end(columns["time"], columns["v(vdd)"], 1.8) == pytest.approx(RAMP_END, rel=1e-9)
 
 
-def test_a_clock_that_never_settles_fails(tmp_path):
+def test_a_clock_that_never_settles_fails(tmp_path, run_response):
     periods = WAKE_PERIODS_NS[:-1] + [101.5]
     write_wrdata(tmp_path / response.WAKE_FILE, made_up_clock(periods, [0.0, RAMP], [0.0, 1.8]))
     done = run_response("wake", tmp_path)
@@ -119,7 +116,7 @@ def test_a_clock_that_never_settles_fails(tmp_path):
     assert "never stays within 1%" in done.stderr
 
 
-def test_wake_without_its_waveform_fails(tmp_path):
+def test_wake_without_its_waveform_fails(tmp_path, run_response):
     done = run_response("wake", tmp_path)
     assert done.returncode != 0 and done.stdout == ""
     assert "wake.txt: no such waveform file" in done.stderr
@@ -127,7 +124,7 @@ def test_wake_without_its_waveform_fails(tmp_path):
 
 # step
 
-def test_step_figures_of_a_known_period_step(tmp_path):
+def test_step_figures_of_a_known_period_step(tmp_path, run_response):
     shutil.copy(STEP_CASE, tmp_path / response.STEP_FILE)
     figures = printed(run_response("step", tmp_path))
     assert list(figures) == list(STEP_FIGURES)
@@ -148,14 +145,14 @@ def test_recovery_counts_a_period_that_leaves_the_band_again():
     assert response.settled_within(periods, 99.5, 0.005) == 3
 
 
-def test_a_flat_supply_is_no_step(tmp_path):
+def test_a_flat_supply_is_no_step(tmp_path, run_response):
     write_wrdata(tmp_path / response.STEP_FILE, made_up_clock([100.0] * 80, [0.0, RAMP], [0.0, 1.8]))
     done = run_response("step", tmp_path)
     assert done.returncode != 0 and done.stdout == ""
     assert "there is no step" in done.stderr
 
 
-def test_a_step_before_the_clock_settles_fails(tmp_path):
+def test_a_step_before_the_clock_settles_fails(tmp_path, run_response):
     periods = [100.0] * 31 + [96.0, 101.0, 99.7] + [99.5, 100.5] * 15 + [104.0, 99.0, 100.3] + [100.0] * 30
     high = 1.8 + STEP_HEIGHT
     write_wrdata(tmp_path / response.STEP_FILE, made_up_clock(
@@ -166,7 +163,7 @@ def test_a_step_before_the_clock_settles_fails(tmp_path):
     assert "has not settled before the step down" in done.stderr
 
 
-def test_a_truncated_step_waveform_fails(tmp_path):
+def test_a_truncated_step_waveform_fails(tmp_path, run_response):
     text = STEP_CASE.read_text()
     (tmp_path / response.STEP_FILE).write_text(text[:-30])
     done = run_response("step", tmp_path)

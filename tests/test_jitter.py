@@ -133,21 +133,16 @@ def test_file_cut_at_a_line_end_fails(tmp_path):
         read_density(path, FLAT_ROWS)
 
 
-def test_file_with_a_negative_density_fails(tmp_path):
+@pytest.mark.parametrize("row, old, new, message", [
+    (41, " 1.0000000000e-08", "-1.0000000000e-08", "negative at 1e\\+07 Hz"),
+    (20, "1.0000000000e-08", "nan", "not finite"),
+])
+def test_file_with_a_bad_density_fails(tmp_path, row, old, new, message):
     path = flat_copy(tmp_path)
     lines = path.read_text().splitlines(keepends=True)
-    lines[41] = lines[41].replace(" 1.0000000000e-08", "-1.0000000000e-08")
+    lines[row] = lines[row].replace(old, new)
     path.write_text("".join(lines))
-    with pytest.raises(JitterError, match="negative at 1e\\+07 Hz"):
-        read_density(path)
-
-
-def test_file_with_a_nan_density_fails(tmp_path):
-    path = flat_copy(tmp_path)
-    lines = path.read_text().splitlines(keepends=True)
-    lines[20] = lines[20].replace("1.0000000000e-08", "nan")
-    path.write_text("".join(lines))
-    with pytest.raises(JitterError, match="not finite"):
+    with pytest.raises(JitterError, match=message):
         read_density(path)
 
 

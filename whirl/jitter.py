@@ -32,9 +32,6 @@ SWEEP_START = 1e3
 SWEEP_STOP = 10e9
 POINTS_PER_DECADE = 40
 
-# signoff's ngspice settings
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
-
 # res_high_po strip of the fixed load section
 STRIP_WIDTH = 1.41
 STRIP_LENGTH = 24.07
@@ -245,9 +242,7 @@ def replica_deck(header, vdd, swing, code):
 def run_deck(folder, name, lines):
     """spice.run in folder, with signoff's settings and the Sparse solver checked in the log."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    text = spice.run(folder, name, lines)
+    text = spice.run_in_folder(folder, name, lines)
 
     # KLU has no noise analysis, and a build may default to it.
     solvers = {match[1].upper() for match in SOLVER_LINE.finditer(text)}

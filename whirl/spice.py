@@ -8,6 +8,9 @@ from pathlib import Path
 
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 
+# Settings of the kit's spinit and of the signoff runs, for decks run outside signoff
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
 # ngspice exits with 0 after many of these, so the log is read as well
 ERROR_LINE = re.compile(
     r"^\s*error|\berror\b|fatal|simulation\(s\) aborted|timestep too small|unable to open|"
@@ -40,6 +43,14 @@ def check_log(text, deck, log):
     errors = error_lines(text)
     if errors:
         raise SpiceError(f"ngspice reported {errors[0][:160]!r} on {deck}, see {log}")
+
+
+def run_in_folder(folder, name, lines):
+    """spice.run in a folder of its own, made if needed, with the signoff settings in its .spiceinit."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    return run(folder, name, lines)
 
 
 def run(folder, name, lines):

@@ -114,9 +114,11 @@ are taken between rising zero crossings of the last stage.
 | seed 3, 200 periods | 48.98 | 1.87 |
 
 The transient reads 1.73 to 1.87 times the estimate over three seeds, each run with
-`python sizing/jitter_transient.py build/run/header.spice --run-dir build/jitter_transient/seedN --seed N`. Each run took about
-4 minutes, and the three figures spread by about what 200 periods allow (5 % a seed). The white sources also put noise below the
-oscillation frequency, and counting it down to 1 kHz would raise sigma_v by 1.43. The rest
+`python sizing/jitter_transient.py build/run/header.spice --run-dir build/jitter_transient/seedN --seed N`.
+Each run took about 5 minutes, and the three figures spread by about what 200 periods
+allow (5 % a seed). The white sources also put noise below the oscillation frequency.
+Counted down to 1 kHz through the node impedance of the seed-1 run, that noise would
+raise sigma_v by 1.45. The rest
 is likely noise that moves an edge between crossings, which the estimate leaves out. The
 estimate is therefore low by a factor near 1.8 for white noise, and it says nothing of the
 flicker noise's slow wander.
@@ -124,5 +126,5 @@ flicker noise's slow wander.
 ## Limits
 
 The estimate sees the stage in one state, balanced, with noiseless inputs. Its slew comes
-from the caller, and the estimate is only as good as that figure. It has not been run at
-the other corners.
+from the caller, and the estimate is only as good as that figure. The model bench makes
+it at every corner, but the transient check has run at tt only.

@@ -178,7 +178,7 @@ Both decks run at a 0.2 ns time step. At the 1 ns step of the osc bench, single 
 | periods until within 0.5 % after the step down | 2 |
 | period shift after the step down (%) | +0.231 |
 
-The figures come from `signoff sim sizing/datasheet.toml wake step --corner tt -j 1 --out build/datasheet`, with the extracted core and the other blocks as schematics. The two benches took 2.9 minutes together on one core. In the wake run the first two periods after the ramp were 5.5 % long and 1.5 % short, and the third was already within 0.13 % of the final period.
+The figures come from `signoff sim sizing/datasheet.toml wake step --corner tt -j 2 --out build/datasheet`, with the extracted core and the other blocks as schematics. In the wake run the first two periods after the ramp were 5.5 % long and 1.5 % short, and the third was already within 0.13 % of the final period.
 
 ## Jitter transient
 
@@ -199,4 +199,4 @@ python3 sizing/jitter_transient.py HEADER --run-dir build/jitter_transient/seed1
 python3 sizing/jitter_plot.py build/run/tt --lower 10.44e6 --upper 1.03936e9 --title "One stage at its crossing, tt, code 8"
 ```
 
-One seed took 4 minutes 17 s. `jitter_plot.py` draws `doc/jitter_density.png` from the folder of a `python -m whirl.jitter` run.
+One seed took about 5 minutes with three seeds running side by side. `jitter_plot.py` draws `doc/jitter_density.png` from the folder of a `python -m whirl.jitter` run.
