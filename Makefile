@@ -1,33 +1,43 @@
-PYTHON ?= python3
+VENV := .venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# signoff's post lines and command benches call python3, which must be the environment's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: osc check test signoff tables crossings residual layout plot datasheet clean
 
-osc: build/gds/whirl_core.gds
+# Python environment, the first prerequisite of every target that runs Python
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+osc: $(VENV)/ready build/gds/whirl_core.gds
 	signoff sim signoff/whirl.toml osc --corner tt --samples 0 --out build/osc
 
 check: test signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test:
+test: $(VENV)/ready
 	$(PYTHON) -m pytest tests -q
 
 # Every configuration is run whole, so one that fails does not hide the next.
-signoff: build/gds/whirl_core.gds
+signoff: $(VENV)/ready build/gds/whirl_core.gds
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
 layout: build/gds/whirl_core.gds
 
-build/gds/whirl_core.gds: layout/whirl_core.py cells/whirl_load.spice cells/whirl_stage.spice
+build/gds/whirl_core.gds: $(VENV)/ready layout/whirl_core.py cells/whirl_load.spice cells/whirl_stage.spice
 	$(PYTHON) layout/whirl_core.py
 
 plot: build/gds/whirl_core.gds
 	$(PYTHON) layout/plot_core.py
 
-tables:
+tables: $(VENV)/ready
 	$(PYTHON) sizing/sweep_mos.py
 	$(PYTHON) sizing/delay_table.py
 	$(PYTHON) sizing/trim_table.py
@@ -36,7 +46,7 @@ tables:
 # the table script fails when any run is missing.
 JOBS ?= 6
 CROSSING_CORNERS := ss,ff,sf,fs,ss_rc_low,ff_rc_high
-crossings:
+crossings: $(VENV)/ready build/gds/whirl_core.gds
 	mkdir -p build
 	-signoff sim sizing/crossings.toml osc loop startup --corner $(CROSSING_CORNERS) \
 	  --at vdd=1.62,1.98 --at temp=-40,125 --samples 0 -j $(JOBS) --out build/crossings > build/crossings.log 2>&1
@@ -45,7 +55,7 @@ crossings:
 # Outside CI. The model bench at nine process corners, all at 1.8 V and 27 C, then the sweep
 # between them, written to doc/trim_residual.md.
 RESIDUAL_CORNERS := tt,ss,ff,tt_rc_low,tt_rc_high,ss_rc_typical,ss_rc_low,ff_rc_typical,ff_rc_high
-residual: build/gds/whirl_core.gds
+residual: $(VENV)/ready build/gds/whirl_core.gds
 	mkdir -p build
 	signoff sim sizing/residual.toml model --corner $(RESIDUAL_CORNERS) --at vdd=1.8 --at temp=27 \
 	  -j $(JOBS) --out build/residual > build/residual.log 2>&1

@@ -3,6 +3,7 @@ whirl-clock loop: replica-bias loop gain, broken at the op-amp input
 .include cells/whirl_opamp.spice
 .include cells/whirl_core.spice
 .include cells/whirl_conv.spice
+.include cells/whirl_tempco.spice
 .include benches/sources.spice
 
 * The loop is opened by a series source between rep and the op-amp's inp. That gate
@@ -12,7 +13,8 @@ vinject sense rep dc 0 ac 1
 
 xbias vdd 0 vbn whirl_bias
 xopamp vdd 0 sense vref vtail vbn whirl_opamp
-xcore vdd 0 vtail trim0 trim1 trim2 trim3 rep outp outn whirl_core
+xcore vdd 0 vtail trim0 trim1 trim2 trim3 rep outp outn vcomp whirl_core
+xtempco vdd 0 vtail vcomp whirl_tempco
 xconv vdd 0 outp outn vbn clk whirl_conv
 cclk clk 0 20f
 
@@ -21,6 +23,7 @@ cwire_vbn vbn 0 20f
 cwire_rep rep 0 5f
 cwire_outp outp 0 5f
 cwire_outn outn 0 5f
+cwire_vcomp vcomp 0 10f
 
 .control
 set num_threads=1

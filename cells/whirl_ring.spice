@@ -1,11 +1,11 @@
 * whirl_ring: four stages, inverted at the wrap, with the trim inverters
-.subckt whirl_ring vdd vss vtail trim0 trim1 trim2 trim3 trim_n0 trim_n1 trim_n2 trim_n3 outp outn
+.subckt whirl_ring vdd vss vtail trim0 trim1 trim2 trim3 trim_n0 trim_n1 trim_n2 trim_n3 outp outn comp
 
 * stages, crossed at the wrap
-xstage1 vdd vss outn outp p1 n1 vtail trim_n0 trim_n1 trim_n2 trim_n3 whirl_stage
-xstage2 vdd vss p1 n1 p2 n2 vtail trim_n0 trim_n1 trim_n2 trim_n3 whirl_stage
-xstage3 vdd vss p2 n2 p3 n3 vtail trim_n0 trim_n1 trim_n2 trim_n3 whirl_stage
-xstage4 vdd vss p3 n3 outp outn vtail trim_n0 trim_n1 trim_n2 trim_n3 whirl_stage
+xstage1 vdd vss outn outp p1 n1 vtail trim_n0 trim_n1 trim_n2 trim_n3 comp whirl_stage
+xstage2 vdd vss p1 n1 p2 n2 vtail trim_n0 trim_n1 trim_n2 trim_n3 comp whirl_stage
+xstage3 vdd vss p2 n2 p3 n3 vtail trim_n0 trim_n1 trim_n2 trim_n3 comp whirl_stage
+xstage4 vdd vss p3 n3 outp outn vtail trim_n0 trim_n1 trim_n2 trim_n3 comp whirl_stage
 
 * trim inverters, minimum size since the code is static
 xinv_p0 trim_n0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

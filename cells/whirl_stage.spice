@@ -1,5 +1,5 @@
 * whirl_stage: one delay stage of the ring
-.subckt whirl_stage vdd vss inp inn outp outn vtail trim_n0 trim_n1 trim_n2 trim_n3
+.subckt whirl_stage vdd vss inp inn outp outn vtail trim_n0 trim_n1 trim_n2 trim_n3 comp
 
 * pair, 10 uA a side at the crossing in moderate inversion (gm/ID near 20)
 * Each device is written as the two fingers that the layout draws, so that the kit's
@@ -15,8 +15,8 @@ xtail_a tail vtail vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.66 as=0.66 pd=4.
 xtail_b tail vtail vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.66 as=0.66 pd=4.33 ps=4.33
 
 * trimmed loads
-xload_p vdd outp trim_n0 trim_n1 trim_n2 trim_n3 vss whirl_load
-xload_n vdd outn trim_n0 trim_n1 trim_n2 trim_n3 vss whirl_load
+xload_p vdd outp trim_n0 trim_n1 trim_n2 trim_n3 vss comp whirl_load
+xload_n vdd outn trim_n0 trim_n1 trim_n2 trim_n3 vss comp whirl_load
 
 * node capacitors, bottom plate on vdd so a supply step moves both ends together
 * 21.4 um leaves room for the 13 to 20 fF of drawn wiring on each node.

@@ -3,10 +3,12 @@
 .include whirl_opamp.spice
 .include whirl_core.spice
 .include whirl_conv.spice
+.include whirl_tempco.spice
 .subckt whirl_top vdd vss vref trim0 trim1 trim2 trim3 clk
 xbias vdd vss vbn whirl_bias
 xopamp vdd vss rep vref vtail vbn whirl_opamp
-xcore vdd vss vtail trim0 trim1 trim2 trim3 rep outp outn whirl_core
+xcore vdd vss vtail trim0 trim1 trim2 trim3 rep outp outn vcomp whirl_core
+xtempco vdd vss vtail vcomp whirl_tempco
 xconv vdd vss outp outn vbn clk whirl_conv
 
 * estimated wire loads between blocks
@@ -14,4 +16,5 @@ cwire_vbn vbn vss 20f
 cwire_rep rep vss 5f
 cwire_outp outp vss 5f
 cwire_outn outn vss 5f
+cwire_vcomp vcomp vss 10f
 .ends whirl_top

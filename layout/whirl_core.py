@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import sys
 from pathlib import Path
 
 import gdstk
@@ -48,6 +49,30 @@ def node_capacitor_side():
 
 
 CAP_SIDE = node_capacitor_side()
+
+
+def compensation_device():
+    """Finger width, length and finger count of xcomp (um), read from the load's schematic."""
+    text = (ROOT / "cells/whirl_load.spice").read_text()
+    found = re.search(r"^xcomp\s+out\s+comp\s+vdd\s+vdd\s+sky130_fd_pr__pfet_01v8\s+(.*)$", text, re.M)
+    if not found:
+        raise SystemExit("whirl_load.spice: expected xcomp out comp vdd vdd sky130_fd_pr__pfet_01v8")
+    values = dict(re.findall(r"(\w+)=([\d.eE+-]+)", found.group(1)))
+    width, length, count = float(values["w"]), float(values["l"]), int(float(values.get("nf", 1)))
+    finger = width / count
+    if abs(finger - snap(finger)) > 1e-6 or abs(length - snap(length)) > 1e-6:
+        raise SystemExit(f"whirl_load.spice: xcomp w/nf={finger} and l={length} must lie on the {GRID} um grid")
+    if 2 * COMP_REGION + length + 0.27 > PITCH + 1e-6:
+        raise SystemExit(f"whirl_load.spice: xcomp l={length} leaves no 0.27 um between the columns' fingers")
+
+    # Each finger has a drain and a source of its own, as Magic extracts them.
+    area, perimeter = round(width * COMP_REGION, 4), round(2 * width + 2 * count * COMP_REGION, 4)
+    drawn = {"ad": area, "as": area, "pd": perimeter, "ps": perimeter}
+    if any(abs(float(values.get(key, -1)) - value) > 1e-3 for key, value in drawn.items()):
+        wanted = " ".join(f"{key}={value:g}" for key, value in drawn.items())
+        print(f"whirl_load.spice: xcomp should read {wanted} for the drawn fingers", file=sys.stderr)
+    return snap(finger), length, count
+
 
 # Stage k: pair A has gate inp and drain outn, pair B gate inn and drain outp.
 # The last stage wraps crossed into the first.
@@ -408,6 +433,91 @@ def inverters(base, lines, vss_x):
     hline("MET1", INVERTER_X[-1] + 0.7, VDD_SPINE + 0.165, base + 2.0, 0.33)
 
 
+# Temperature compensation under the array, in its own n-well
+
+COMP_REGION = 0.29  # contacted source or drain, licon 0.06 from each side
+COMP_TAP = -0.8     # top rail, clear of the resistor heads
+TAP_TO_DIFF = 0.5   # rail centre to diffusion, room for both implants
+LINE_TO_TAP = 0.6   # gate line to the next rail
+COMP_FINGER, COMP_LENGTH, COMP_COUNT = compensation_device()
+
+
+def tap_rail(x0, x1, y, metal):
+    """An n-tap row under li, with a met1 rail over it when metal is set."""
+    rect("TAP", x0, y - 0.165, x1, y + 0.165)
+    rect("NSDM", x0 - 0.125, y - 0.29, x1 + 0.125, y + 0.29)
+    rect("LI", x0, y - 0.085, x1, y + 0.085)
+    for x in spread(x0 + 0.12, x1 - 0.12, 0.17, 0.34):
+        square("CONT", x, y, 0.17)
+    if metal:
+        for x in spread(x0 + 0.06, x1 - 0.06, 0.17, 0.36):
+            square("MCON", x, y, 0.17)
+        rect("MET1", x0, y - 0.165, x1, y + 0.165)
+
+
+def compensation_block():
+    """One finger of each xcomp a row, under its load's column, the drain on the column's centre
+    line below the out lane. Each row has an n-tap rail on vdd above it and its gate line below,
+    then the next rail. Returns the y of each drain's via to its out lane, the gate lines, the x
+    of the first active gate and of the block's right end, and the well's bottom."""
+    rows, lines, rails = [], [], [COMP_TAP]
+    for index in range(COMP_COUNT):
+        top = rails[-1] - TAP_TO_DIFF
+        bottom = snap(top - COMP_FINGER)
+        rows.append((bottom, snap(top)))
+        lines.append(snap(bottom - BAR))
+        rails.append(snap(bottom - BAR - LINE_TO_TAP))
+
+    drain_source = COMP_REGION + COMP_LENGTH        # drain centre to source centre
+    gate_offset = (COMP_REGION + COMP_LENGTH) / 2   # drain centre to gate centre
+    left = column_x(0) - COMP_REGION / 2 - drain_source
+    right = column_x(len(COLUMNS) - 1) + COMP_REGION / 2
+    # met1 only on the outer rails, so the drains cross the inner ones
+    outer = (rails[0], rails[-1])
+    for y in rails:
+        tap_rail(left, right, y, metal=y in outer)
+    for bottom, top in rows:
+        rect("PSDM", left - 0.125, bottom - 0.125, right + 0.125, top + 0.125)
+    well_bottom = snap(rails[-1] - 0.465)
+    rect("NWELL", left - 0.3, well_bottom, right + 0.3, COMP_TAP + 0.465)
+
+    drain_top, drain_bottom = rows[0][1] - 0.2, rows[-1][0] + 0.2
+    lane_via = snap(drain_top - 0.3)
+    for column, kind in enumerate(COLUMNS):
+        x = column_x(column)
+        source = snap(x - drain_source)
+        gate = snap(x - gate_offset)
+        for (bottom, top), line in zip(rows, lines):
+            rect("DIFF", source - COMP_REGION / 2, bottom, x + COMP_REGION / 2, top)
+            cuts = spread(bottom + 0.06, top - 0.06, 0.17, 0.34)
+            for centre in (source, x):
+                for y in cuts:
+                    square("CONT", centre, y, 0.17)
+                rect("LI", centre - 0.085, cuts[0] - 0.165, centre + 0.085, cuts[-1] + 0.165)
+            region_metal(x, bottom, top)
+            rect("LI", source - 0.085, cuts[-1], source + 0.085, top + TAP_TO_DIFF)
+            rect("POLY", gate - COMP_LENGTH / 2, line, gate + COMP_LENGTH / 2, top + ENDCAP)
+            gate_contact(gate, line)
+            if kind == "dummy":
+                hline("LI", gate, x + 0.085, line, 0.17)
+                vline("LI", x, line, cuts[0], 0.17)
+
+        # drain on met1 through every row, a dummy's from rail to rail
+        if kind == "dummy":
+            vline("MET1", x, rails[-1], rails[0], 0.23)
+            for y in rails[1:-1]:
+                mcon(x, y)
+            continue
+        vline("MET1", x, drain_bottom, drain_top, 0.23)
+        via1(x, lane_via)
+
+    # one li gate line a row across the active columns
+    first, last = column_x(1) - gate_offset, column_x(len(COLUMNS) - 2) - gate_offset
+    for line in lines:
+        hline("LI", first - 0.165, last + 0.165, line, 0.17)
+    return lane_via, lines, first, right, well_bottom
+
+
 # Pairs and tails under the channel
 
 TAIL_LENGTH = 2.0
@@ -591,11 +701,22 @@ def main():
     for bit, line in enumerate(lines):
         hline("LI", INVERTER_X[bit] + 0.155, last + 0.165, line, 0.17)
 
+    # Compensation devices under the array, their gate line out to a met2 pad at the left edge
+    drain_via, comp_lines, comp_gate, comp_right, comp_bottom = compensation_block()
+    for line in comp_lines:
+        mcon(comp_gate, line)
+        via1(comp_gate, line)
+    if len(comp_lines) > 1:
+        vline("MET2", comp_gate, comp_lines[-1], comp_lines[0], 0.14)
+    hline("MET2", vss_x - 0.25, comp_gate, comp_lines[0], 0.3)
+    rect("MET2", vss_x - 0.25, comp_lines[0] - 0.25, vss_x + 0.75, comp_lines[0] + 0.25)
+    label("MET2", "vcomp", vss_x, comp_lines[0])
+
     # Channel, pairs and tails
     channel_top = -1.6
     track_y = {net: snap(channel_top - TRACK_PITCH * index) for index, net in enumerate(CHANNEL)}
     tail_bottom = snap(min(track_y.values()) - 0.5 - LANE_VIA - PAIR_WIDTH - PAIR_ABOVE_TAIL)
-    vss_rail = tail_bottom - 1.5
+    vss_rail = min(tail_bottom - 1.5, comp_bottom - 0.6)
     pair_lanes, row_right = pairs_and_tails(24.0, tail_bottom, vss_rail)
     tap_strip("p", vss_x - 0.25, row_right + 0.5, vss_rail)
     vline("MET1", vss_x, vss_rail, base - 1.6, 0.5)
@@ -616,13 +737,19 @@ def main():
     via2(plate_x0 + 0.4, rail_middle)
     label("MET1", "vdd", column_x(5), rail_middle)
 
+    # the compensation block's top rail to the plate's corner
+    hline("MET1", comp_right, plate_x0 + 0.63, COMP_TAP, 0.33)
+    via1(plate_x0 + 0.5, COMP_TAP)
+    vline("MET2", plate_x0 + 0.5, COMP_TAP, -0.3, 0.26)
+    via2(plate_x0 + 0.5, -0.3)
+
     # Tracks: array outputs from above on met2, pair lanes from below on met2, MIM lanes on met4
     users = {net: [] for net in CHANNEL}
     for column, kind in enumerate(COLUMNS):
         if kind != "dummy":
             x, y = vias[(kind, "out")]
             net = NODES[kind]
-            vline("MET2", x, track_y[net], y, 0.14)
+            vline("MET2", x, min(track_y[net], drain_via), y, 0.14)
             via2(x, track_y[net])
             users[net].append(x)
     for net, x, y in pair_lanes:

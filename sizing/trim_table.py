@@ -173,12 +173,13 @@ def osc_deck(code, corner):
 
 
 def load_deck(corner):
-    # Each load's output is held 0.4 V below vdd, where the replica loop holds its own load at every code
+    # Each load's output is held 0.4 V below vdd, where the replica loop holds its own load at every code.
+    # The compensating device's gate sits on vdd, so the table gives the trimmed resistor alone.
     lines = header(f"whirl_load resistance at every trim code, corner {corner}", corner)
     lines += [f'.include "{LOAD_CELL}"', f"vdd vdd 0 {VDD:g}", f"vhigh high 0 {VDD:g}", f"vheld held 0 {VDD - SWING:g}"]
     for code in CODES:
         pins = " ".join("0" if code >> bit & 1 else "high" for bit in range(BITS))
-        lines += [f"xload{code} vdd out{code} {pins} 0 whirl_load", f"vsense{code} out{code} held 0"]
+        lines += [f"xload{code} vdd out{code} {pins} 0 high whirl_load", f"vsense{code} out{code} held 0"]
     lines += [".control", "set num_threads=1", "op"] + [f"print i(vsense{code})" for code in CODES] + [".endc", ".end"]
     return lines
 
