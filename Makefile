@@ -46,11 +46,14 @@ tables: $(VENV)/ready
 # the table script fails when any run is missing.
 JOBS ?= 6
 CROSSING_CORNERS := ss,ff,sf,fs,ss_rc_low,ff_rc_high
+TEMP_CORNERS := tt,ss,ff,sf,fs,ss_rc_low,ff_rc_high
 crossings: $(VENV)/ready build/gds/whirl_core.gds
 	mkdir -p build
 	-signoff sim sizing/crossings.toml osc loop startup --corner $(CROSSING_CORNERS) \
 	  --at vdd=1.62,1.98 --at temp=-40,125 --samples 0 -j $(JOBS) --out build/crossings > build/crossings.log 2>&1
-	$(PYTHON) -m whirl.crossings build/crossings.log doc/crossings.md build/crossings/netlists
+	-signoff sim sizing/crossings.toml temp --corner $(TEMP_CORNERS) \
+	  --at vdd=1.62,1.98 --at temp=27 --samples 0 -j $(JOBS) --out build/crossings_temp > build/crossings_temp.log 2>&1
+	$(PYTHON) -m whirl.crossings build/crossings.log build/crossings_temp.log $(TEMP_CORNERS) doc/crossings.md build/crossings/netlists
 
 # Outside CI. The model bench at nine process corners, all at 1.8 V and 27 C, then the sweep
 # between them, written to doc/trim_residual.md.

@@ -19,7 +19,8 @@ xload_p vdd outp trim_n0 trim_n1 trim_n2 trim_n3 vss comp whirl_load
 xload_n vdd outn trim_n0 trim_n1 trim_n2 trim_n3 vss comp whirl_load
 
 * node capacitors, bottom plate on vdd so a supply step moves both ends together
-* 21.4 um leaves room for the 13 to 20 fF of drawn wiring on each node.
-xcap_p outp vdd sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-xcap_n outn vdd sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+* 21.5 um leaves room for the drawn wiring and the compensating device on each node,
+* and places the slow corner inside its trim step.
+xcap_p outp vdd sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+xcap_n outn vdd sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 .ends whirl_stage

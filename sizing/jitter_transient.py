@@ -39,7 +39,7 @@ def impedance_deck(header, vdd, vtail, swing, code):
     lines = jitter.stage_deck(header, vdd, vtail, swing, code)
     control = lines.index(".control")
     body = [line for line in lines[:control] if not line.startswith("vinp ")]
-    body.insert(body.index("xstage vdd 0 inp inn outp outn vtail trim_n0 trim_n1 trim_n2 trim_n3 whirl_stage"),
+    body.insert(body.index(jitter.STAGE),
                 f"vinp inp 0 dc {vdd - swing / 2}")
     sweep = f"dec {jitter.POINTS_PER_DECADE} {jitter.SWEEP_START:g} {jitter.SWEEP_STOP:g}"
     return body + [
@@ -66,13 +66,14 @@ def ring_deck(header, vdd, vtail, code, stop_ns, seed=None, sigma_a=0.0):
         lines.append(f".options seed={seed}")
     lines += [
         f'.include "{Path(header).resolve()}"',
-        *[f'.include "{jitter.CELLS / cell}"' for cell in ("whirl_load.spice", "whirl_stage.spice", "whirl_ring.spice")],
+        *[f'.include "{jitter.CELLS / cell}"' for cell in ("whirl_load.spice", "whirl_stage.spice", "whirl_ring.spice", "whirl_tempco.spice")],
         ".options sparse",
         "",
         f"vsupply vdd 0 {vdd}",
         f"vtail vtail 0 {vtail}",
         *trims,
-        "xring vdd 0 vtail trim0 trim1 trim2 trim3 trim_n0 trim_n1 trim_n2 trim_n3 outp outn whirl_ring",
+        "xring vdd 0 vtail trim0 trim1 trim2 trim3 trim_n0 trim_n1 trim_n2 trim_n3 outp outn vcomp whirl_ring",
+        "xtempco vdd 0 vtail vcomp whirl_tempco",
         "",
         "* A source outside a subcircuit reaches its node by the flattened name (xring.p1).",
         f"ikick 0 xring.p1 pulse(0 {KICK_UA}u 1n 0.5n 0.5n 5n)",

@@ -50,8 +50,9 @@ def read_parameters(path):
 
 
 def load_table(values, path):
+    """R_eff at each code times k(code) / k(8), so that 2 N k(8) R C is the period at every code."""
     try:
-        return {code: values[f"r_load_code{code}_temp27_ohm"] for code in model.CODES}
+        return {code: values[f"r_eff_code{code}_temp27_ohm"] * values[f"k_code{code}_temp27"] / values["k"] for code in model.CODES}
     except KeyError as missing:
         raise ResidualError(f"{path} has no {missing.args[0]}") from None
 
@@ -97,7 +98,8 @@ def main():
         "This file is written by `sizing/trim_residual.py` from the model benches of `make residual`",
         "(`signoff sim sizing/residual.toml model` at nine process corners, 1.8 V and 27 C, extracted core).",
         "",
-        "The model takes k at each MOS and passive corner, and the load at every code and the node",
+        "The model takes k at each MOS and passive corner, and the load at every code (with its",
+        "compensation, and scaled by the ring constant's change with the code) and the node",
         "capacitance at each passive corner. Between the corners it interpolates each quadratically,",
         f"moving MOS, resistor and capacitor on their own over {POINTS} points each, and picks the best code",
         "at every point. k follows the mean position of the resistor and the capacitor.",

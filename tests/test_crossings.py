@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from whirl.crossings import CrossingError, extracted, markdown, netlists, parse, table
+from whirl.crossings import CrossingError, extracted, markdown, netlists, parse, table, temperature_table
 
 CASES = Path(__file__).parent / "cases"
 
@@ -102,3 +102,48 @@ def test_extracted_cells(tmp_path):
 def test_missing_netlist_folder_fails(tmp_path):
     with pytest.raises(CrossingError, match="does not exist"):
         extracted(tmp_path / "netlists")
+
+
+def temp_lines():
+    return (CASES / "crossings_temp.log").read_text().splitlines()
+
+
+def test_temperature_table():
+    rows = temperature_table(parse(temp_lines()), ["tt", "ss"])
+    assert [(corner, vdd, spread) for corner, vdd, spread, _ in rows] == [
+        ("tt", 1.62, 3.1), ("tt", 1.98, 8.4), ("ss", 1.62, 4.2), ("ss", 1.98, 2.5)]
+    assert [misses for *_, misses in rows] == [[], ["temperature spread"], [], []]
+
+
+def test_temperature_table_missing_corner_fails():
+    with pytest.raises(CrossingError, match="ff 1.62 V: no temp run"):
+        temperature_table(parse(temp_lines()), ["tt", "ss", "ff"])
+
+
+def test_temperature_table_missing_supply_fails():
+    cut = [line for line in temp_lines() if "ss temp=27 vdd=1.98" not in line]
+    with pytest.raises(CrossingError, match="ss 1.98 V: no temp run"):
+        temperature_table(parse(cut), ["tt", "ss"])
+
+
+def test_temperature_table_unasked_corner_fails():
+    with pytest.raises(CrossingError, match="not asked for"):
+        temperature_table(parse(temp_lines()), ["tt"])
+
+
+def test_temperature_spread_failed_measure_fails():
+    changed = [line.replace("spread_pct=4.2", "spread_pct=nan") for line in temp_lines()]
+    with pytest.raises(CrossingError, match="not a finite number"):
+        parse(changed)
+
+
+def test_temp_lines_leave_the_crossing_table_alone():
+    rows = table(parse(lines() + temp_lines()))
+    assert len(rows) == 1
+
+
+def test_markdown_shows_temperature_table():
+    rows = table(parse(lines()))
+    text = markdown(rows, "make crossings", netlists(lines()), (), temperature_table(parse(temp_lines()), ["tt", "ss"]))
+    assert "| tt | 1.98 | 8.40 | temperature spread |" in text
+    assert "runs from 2.50 to 8.40 %" in text

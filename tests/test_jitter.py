@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import re
 import shutil
@@ -164,8 +165,63 @@ def test_stage_deck_holds_the_crossing_and_the_code():
     assert re.search(r"vtrim0 trim_n0 0 0\.0\nvtrim1 trim_n1 0 1\.8\nvtrim2 trim_n2 0 0\.0\nvtrim3 trim_n3 0 1\.8\n", deck)
     assert "noise v(outp,outn) vinp dec 40 1000 1e+10" in deck
     includes = re.findall(r'^\.include "([^"]+)"$', deck, re.M)
-    assert [include.rsplit("/", 1)[-1] for include in includes] == ["stand_in_header.spice", "whirl_load.spice", "whirl_stage.spice"]
+    assert [include.rsplit("/", 1)[-1] for include in includes] == ["stand_in_header.spice", "whirl_load.spice", "whirl_stage.spice",
+                                                                    "whirl_tempco.spice"]
     assert all(include.startswith("/") for include in includes)
+
+
+# Compensation in the decks
+
+COMPENSATED = {"whirl_ring": "comp", "whirl_stage": "comp", "whirl_replica": "comp"}
+
+
+def cell_ports():
+    ports = {}
+    for path in jitter.CELLS.glob("*.spice"):
+        for match in re.finditer(r"^\s*\.subckt\s+(\S+)\s+(.*)$", path.read_text(), re.M):
+            ports[match[1]] = match[2].split()
+    return ports
+
+
+def compensation_of(lines):
+    """The tail gate and compensation line of each compensated cell, and what drives the line."""
+    ports = cell_ports()
+    cells, tempcos = [], {}
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].startswith("x") and fields[-1] in ports:
+            assert len(fields) - 2 == len(ports[fields[-1]]), f"wrong node count: {line}"
+            nets = dict(zip(ports[fields[-1]], fields[1:-1]))
+            if fields[-1] == "whirl_tempco":
+                tempcos[nets["vcomp"]] = nets["vtail"]
+            elif fields[-1] in COMPENSATED:
+                cells.append((nets["vtail"], nets[COMPENSATED[fields[-1]]]))
+    return cells, tempcos
+
+
+def transient_script():
+    spec = importlib.util.spec_from_file_location("jitter_transient", jitter.ROOT / "sizing" / "jitter_transient.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("deck", ["stage", "replica", "ring", "impedance"])
+def test_every_deck_biases_the_loads_from_a_tempco_on_the_same_tail_gate(deck):
+    header = CASES / "stand_in_header.spice"
+    script = transient_script()
+    lines = {
+        "stage": lambda: jitter.stage_deck(header, 1.8, 0.75, 0.4, 8),
+        "replica": lambda: jitter.replica_deck(header, 1.8, 0.4, 8),
+        "ring": lambda: script.ring_deck(header, 1.8, 0.75, 8, 3000.0),
+        "impedance": lambda: script.impedance_deck(header, 1.8, 0.75, 0.4, 8),
+    }[deck]()
+    cells, tempcos = compensation_of(lines)
+    assert cells
+    for vtail, line in cells:
+        assert tempcos.get(line) == vtail
+    includes = [line.rsplit("/", 1)[-1] for line in lines if line.startswith(".include")]
+    assert 'whirl_tempco.spice"' in includes
 
 
 @pytest.mark.parametrize("code", [-1, 16, 8.0])

@@ -2,17 +2,18 @@
 
 import math
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 from whirl import spice
-from whirl.model import NOMINAL_CODE, NOMINAL_PATH, strip_sigma
+from whirl.model import CODES, NOMINAL_CODE, NOMINAL_PATH, strip_sigma
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 SCHEMATIC_CELLS = ("whirl_load.spice", "whirl_stage.spice", "whirl_replica.spice")
 
 SWING_TARGET = 0.4
-LOAD_TEMPS = (-40.0, 27.0, 125.0)
+BLOCK_TEMPS = (-40.0, 27.0, 125.0)
 SUPPLIES = (1.62, 1.8, 1.98)
 BITS = 4
 
@@ -22,8 +23,8 @@ RING_NETS = ("outp", "outn", "xring_p1", "xring_n1", "xring_p2", "xring_n2", "xr
 # A frequency where the node admittance is mostly its capacitance
 CAP_FREQUENCY = 10e6
 
-# Ring transient, sized for the slow corner's 8 MHz; periods are taken from rise 8 on
-RING_STOP = 2.6e-6
+# Ring transient, sized for code 0 at the slow corner (6.3 MHz); periods are taken from rise 8 on
+RING_STOP = 3.2e-6
 RING_STEP = 0.2e-9
 RING_FIRST_RISE = 8
 RING_RISES = 8
@@ -31,6 +32,9 @@ SETTLED = 0.005
 
 # The loop must bring the replica near its 0.4 V swing, or it has not started
 SWING_WINDOW = (0.3, 0.5)
+
+# Values that a block deck echoes, written beside its log
+VALUES_FILE = "values.txt"
 
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.I)
 ENDS = re.compile(r"^\s*\.ends\b", re.I)
@@ -63,15 +67,28 @@ def trim_sources(code, vdd, prefix="vtrim", net="trim", inverted=False):
 
 
 def run(settings, name, title, body, control):
+    """Run a deck in SIGNOFF_DIR and return the text of the values that it echoed.
+
+    The values go to a file of their own, because ngspice's notes on stderr can land inside a
+    line of stdout in the log.
+    """
+    folder = Path(settings["SIGNOFF_DIR"])
+    written = folder / VALUES_FILE
+    written.unlink(missing_ok=True)
     lines = [f"* whirl-clock model, {title}", *header(settings), *body, ".control", "set num_threads=1", *control, ".endc", ".end"]
     try:
-        return spice.run(Path(settings["SIGNOFF_DIR"]), name, lines)
+        spice.run(folder, name, lines)
     except spice.SpiceError as error:
         raise BlockError(f"{title}: {error}") from None
+    if not written.is_file():
+        raise BlockError(f"{title}: the run wrote no {VALUES_FILE}, see {folder / name}.log")
+    kept = folder / f"{name}_values.txt"
+    written.replace(kept)
+    return kept.read_text()
 
 
 def echo(name, vector=None):
-    return f'echo "{name} = $&{vector or name}"'
+    return f'echo "{name} = $&{vector or name}" >> {VALUES_FILE}'
 
 
 def positive_values(settings, name, title, body, control, names, unit):
@@ -93,44 +110,34 @@ def values(text, names, title):
 
 # Replica loops
 
-def loop(settings, vdd):
-    """Tail gate and swing of the extracted replica and of a schematic one, each under its own op-amp."""
-    body = [
-        f"vsupply vdd 0 {vdd}",
-        f"vref vref 0 {vdd - SWING_TARGET:.6g}",
-        *trim_sources(NOMINAL_CODE, vdd),
-        *trim_sources(NOMINAL_CODE, vdd, prefix="vtrim_n", net="trim_n", inverted=True),
-        "",
-        "* extracted core",
-        "xbias vdd 0 vbn whirl_bias",
-        "xopamp vdd 0 rep vref vtail vbn whirl_opamp",
-        "xcore vdd 0 vtail trim0 trim1 trim2 trim3 rep outp outn whirl_core",
-        "",
-        "* schematic replica",
-        "xbias_schematic vdd 0 vbn_schematic whirl_bias",
-        "xopamp_schematic vdd 0 rep_schematic vref vtail_schematic vbn_schematic whirl_opamp",
-        "xreplica_schematic vdd 0 vtail_schematic trim_n0 trim_n1 trim_n2 trim_n3 rep_schematic whirl_replica",
-    ]
-    control = [
-        "op",
-        *[echo(name, f"v({name})") for name in ("vtail", "rep", "vtail_schematic", "rep_schematic")],
-    ]
-    text = run(settings, "model_loop", "replica loops", body, control)
-    found = values(text, ("vtail", "rep", "vtail_schematic", "rep_schematic"), "the loop run")
+@dataclass(frozen=True)
+class Bias:
+    """Tail gate, compensation gate and swing that a replica loop settles to."""
 
-    result = {
-        "vtail": found["vtail"],
-        "swing": vdd - found["rep"],
-        "vtail_schematic": found["vtail_schematic"],
-        "swing_schematic": vdd - found["rep_schematic"],
-    }
-    for name in ("swing", "swing_schematic"):
-        if not SWING_WINDOW[0] <= result[name] <= SWING_WINDOW[1]:
-            raise BlockError(f"the loop run holds {name} at {result[name]:.4g} V, outside {SWING_WINDOW[0]} to {SWING_WINDOW[1]} V, so the loop has not started")
-    return result
+    vtail: float
+    vcomp: float
+    swing: float
 
 
-# Loads
+@dataclass
+class Operating:
+    """Bias of the extracted replica and of a schematic one under their loops, by (code, temp, vdd)."""
+
+    extracted: dict
+    schematic: dict
+
+
+def temperatures(corner_temp):
+    """The block runs' temperatures, and the corner's own among them."""
+    return sorted(set(BLOCK_TEMPS) | {float(corner_temp)})
+
+
+def operating_points(vdd, corner_temp):
+    """Every code at every temperature and the corner's supply, then code 8 at the corner's temperature and the other supplies."""
+    points = [(code, point, vdd) for point in temperatures(corner_temp) for code in CODES]
+    points += [(NOMINAL_CODE, float(corner_temp), supply) for supply in SUPPLIES if supply != vdd]
+    return points
+
 
 def temp_name(temp):
     return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
@@ -140,53 +147,169 @@ def supply_name(vdd):
     return f"{vdd:g}".replace(".", "v")
 
 
-def loads(settings, vdd, temp, swing, swing_schematic):
-    """Chord resistance of the extracted replica load at every code and temperature, and at other supplies.
+def point_name(point):
+    code, temp, vdd = point
+    return f"code{code}_temp{temp_name(temp)}_vdd{supply_name(vdd)}"
 
-    The tails are off and rep is held at vdd - swing, so the load alone carries the current.
-    A schematic load at code 8 and the corner's temperature goes alongside, for the ring constant.
+
+def alter_trims(code, vdd, prefix="vtrim", inverted=False):
+    lines = []
+    for bit, level in enumerate(bits(code)):
+        on = 1 - level if inverted else level
+        lines.append(f"alter {prefix}{bit} dc={vdd * on:.6g}")
+    return lines
+
+
+def conditions(point, previous):
+    """Control lines that move a run from the previous point's temperature and supply to this point's."""
+    code, temp, vdd = point
+    lines = []
+    if previous is None or previous[1] != temp:
+        lines.append(f"option temp={temp:g}")
+    if previous is None or previous[2] != vdd:
+        lines.append(f"alter vsupply dc={vdd:g}")
+    return lines + alter_trims(code, vdd) + alter_trims(code, vdd, "vtrim_n", inverted=True)
+
+
+def bias_echoes(suffix, rep="rep", vtail="vtail", vcomp="vcomp"):
+    names = [f"vtail_{suffix}", f"vcomp_{suffix}", f"swing_{suffix}"]
+    lines = [
+        f"let {names[0]} = v({vtail})",
+        f"let {names[1]} = v({vcomp})",
+        f"let {names[2]} = v(vdd) - v({rep})",
+        *[echo(name) for name in names],
+    ]
+    return lines, names
+
+
+def settled_bias(found, suffix, title):
+    bias = Bias(found[f"vtail_{suffix}"], found[f"vcomp_{suffix}"], found[f"swing_{suffix}"])
+    if not SWING_WINDOW[0] <= bias.swing <= SWING_WINDOW[1]:
+        raise BlockError(f"the loop run holds the {title} swing at {bias.swing:.4g} V, outside {SWING_WINDOW[0]} to "
+                         f"{SWING_WINDOW[1]} V, so the loop has not started")
+    return bias
+
+
+def loop(settings, vdd, corner_temp):
+    """Bias of the extracted replica and of a schematic one at every operating point.
+
+    Each replica has its own op-amp and its own whirl_tempco on its tail gate, as in whirl_top.
     """
+    points = operating_points(vdd, corner_temp)
     body = [
         f"vsupply vdd 0 {vdd}",
-        "vtail vtail 0 0",
+        f"vref vref 0 {vdd - SWING_TARGET:.6g}",
         *trim_sources(NOMINAL_CODE, vdd),
-        f"vrep rep 0 {vdd - swing:.6g}",
-        "xcore vdd 0 vtail trim0 trim1 trim2 trim3 rep outp outn whirl_core",
-        "",
-        "* schematic load at code 8",
         *trim_sources(NOMINAL_CODE, vdd, prefix="vtrim_n", net="trim_n", inverted=True),
-        f"vout out 0 {vdd - swing_schematic:.6g}",
-        "xload vdd out trim_n0 trim_n1 trim_n2 trim_n3 0 whirl_load",
+        "",
+        "* extracted core",
+        "xbias vdd 0 vbn whirl_bias",
+        "xopamp vdd 0 rep vref vtail vbn whirl_opamp",
+        "xcore vdd 0 vtail trim0 trim1 trim2 trim3 rep outp outn vcomp whirl_core",
+        "xtempco vdd 0 vtail vcomp whirl_tempco",
+        "",
+        "* schematic replica",
+        "xbias_schematic vdd 0 vbn_schematic whirl_bias",
+        "xopamp_schematic vdd 0 rep_schematic vref vtail_schematic vbn_schematic whirl_opamp",
+        "xreplica_schematic vdd 0 vtail_schematic trim_n0 trim_n1 trim_n2 trim_n3 rep_schematic vcomp_schematic whirl_replica",
+        "xtempco_schematic vdd 0 vtail_schematic vcomp_schematic whirl_tempco",
     ]
 
-    control, names = [], []
-    for point in LOAD_TEMPS:
-        control.append(f"option temp={point:g}")
-        for code in range(2 ** BITS):
-            control += [f"alter vtrim{bit} dc={vdd * level:.6g}" for bit, level in enumerate(bits(code))]
-            name = f"r_code{code}_temp{temp_name(point)}"
-            control += ["op", f"let {name} = {swing:.6g}/i(vrep)", echo(name)]
-            names.append(name)
+    control, names, previous = [], [], None
+    for point in points:
+        control += conditions(point, previous)
+        if previous is None or previous[2] != point[2]:
+            control.append(f"alter vref dc={point[2] - SWING_TARGET:.6g}")
+        control.append("op")
+        for prefix, nodes in (("", {}), ("schematic_", {"rep": "rep_schematic", "vtail": "vtail_schematic", "vcomp": "vcomp_schematic"})):
+            lines, printed = bias_echoes(prefix + point_name(point), **nodes)
+            control += lines
+            names += printed
+        previous = point
 
-    # the corner's temperature, code 8
-    control.append(f"option temp={temp:g}")
-    control += [f"alter vtrim{bit} dc={vdd * level:.6g}" for bit, level in enumerate(bits(NOMINAL_CODE))]
-    control += ["op", f"let r_schematic = {swing_schematic:.6g}/i(vout)", echo("r_schematic")]
-    names.append("r_schematic")
+    text = run(settings, "model_loop", "replica loops", body, control)
+    found = values(text, names, "the loop run")
 
-    # other supplies, with the pins and rep moved along
-    for point in SUPPLIES:
-        control += [f"alter vsupply dc={point}", f"alter vrep dc={point - swing:.6g}"]
-        control += [f"alter vtrim{bit} dc={point * level:.6g}" for bit, level in enumerate(bits(NOMINAL_CODE))]
-        name = f"r_supply{supply_name(point)}"
-        control += ["op", f"let {name} = {swing:.6g}/i(vrep)", echo(name)]
-        names.append(name)
+    extracted, schematic = {}, {}
+    for point in points:
+        code, temp, supply = point
+        where = f"code {code}, {temp:g} C, {supply:g} V"
+        extracted[point] = settled_bias(found, point_name(point), where)
+        schematic[point] = settled_bias(found, f"schematic_{point_name(point)}", f"schematic {where}")
+    return Operating(extracted, schematic)
+
+
+# Loads
+
+@dataclass
+class Loads:
+    """Chord resistances in ohm at the loop's swing, by (code, temp, vdd).
+
+    effective holds the extracted replica load with its compensating device at the loop's vcomp,
+    bare the same load with that device off, and schematic a schematic load with its compensation.
+    """
+
+    effective: dict
+    bare: dict
+    schematic: dict
+
+
+def loads(settings, vdd, corner_temp, operating):
+    """The extracted replica load at every operating point, at the loop's swing and compensation gate.
+
+    The tails are off and rep is held at vdd - swing, so the load alone carries the current. A
+    whirl_tempco on a copy of the loop's tail gate sets vcomp. A second core with vcomp at vdd
+    gives the resistor alone, and a schematic load goes alongside for the ring constant.
+    """
+    points = operating_points(vdd, corner_temp)
+    first, schematic = operating.extracted[points[0]], operating.schematic[points[0]]
+    body = [
+        f"vsupply vdd 0 {vdd}",
+        "vtail vtail_off 0 0",
+        *trim_sources(NOMINAL_CODE, vdd),
+        f"vbias bias 0 {first.vtail:.6g}",
+        "xtempco vdd 0 bias vcomp whirl_tempco",
+        f"vrep rep 0 {vdd - first.swing:.6g}",
+        "xcore vdd 0 vtail_off trim0 trim1 trim2 trim3 rep outp outn vcomp whirl_core",
+        "",
+        "* the same load with its compensating device off",
+        f"vrep_bare rep_bare 0 {vdd - first.swing:.6g}",
+        "xcore_bare vdd 0 vtail_off trim0 trim1 trim2 trim3 rep_bare outp_bare outn_bare vdd whirl_core",
+        "",
+        "* schematic load",
+        *trim_sources(NOMINAL_CODE, vdd, prefix="vtrim_n", net="trim_n", inverted=True),
+        f"vbias_schematic bias_schematic 0 {schematic.vtail:.6g}",
+        "xtempco_schematic vdd 0 bias_schematic vcomp_schematic whirl_tempco",
+        f"vout out 0 {vdd - schematic.swing:.6g}",
+        "xload vdd out trim_n0 trim_n1 trim_n2 trim_n3 0 vcomp_schematic whirl_load",
+    ]
+
+    control, names, previous = [], [], None
+    for point in points:
+        bias, schematic = operating.extracted[point], operating.schematic[point]
+        supply = point[2]
+        control += conditions(point, previous)
+        control += [
+            f"alter vbias dc={bias.vtail:.6g}",
+            f"alter vrep dc={supply - bias.swing:.6g}",
+            f"alter vrep_bare dc={supply - bias.swing:.6g}",
+            f"alter vbias_schematic dc={schematic.vtail:.6g}",
+            f"alter vout dc={supply - schematic.swing:.6g}",
+            "op",
+        ]
+        name = f"r_{point_name(point)}"
+        control += [
+            f"let {name} = {bias.swing:.6g}/i(vrep)",
+            f"let {name}_bare = {bias.swing:.6g}/i(vrep_bare)",
+            f"let {name}_schematic = {schematic.swing:.6g}/i(vout)",
+        ]
+        for suffix in ("", "_bare", "_schematic"):
+            control.append(echo(name + suffix))
+            names.append(name + suffix)
+        previous = point
 
     found = positive_values(settings, "model_loads", "load", body, control, names, "ohm")
-
-    r_load = {point: {code: found[f"r_code{code}_temp{temp_name(point)}"] for code in range(2 ** BITS)} for point in LOAD_TEMPS}
-    supply = {point: found[f"r_supply{supply_name(point)}"] for point in SUPPLIES}
-    return r_load, found["r_schematic"], supply
+    return Loads(*[{point: found[f"r_{point_name(point)}{suffix}"] for point in points} for suffix in ("", "_bare", "_schematic")])
 
 
 # Node capacitance
@@ -228,24 +351,34 @@ def probed_core(netlist, folder):
     return path, ports, inner
 
 
-def node_capacitance(settings, vdd):
-    """Capacitance of every ring node of the extracted core and of a schematic ring, with the tails off."""
+def node_capacitance(settings, vdd, corner_temp, operating):
+    """Capacitance of every ring node of the extracted core and of a schematic ring, with the tails off.
+
+    The compensating devices sit at the vcomp that the loop gives at code 8, since their gate
+    capacitance depends on it.
+    """
     probed, ports, inner = probed_core(settings["SIGNOFF_NETLIST"], settings["SIGNOFF_DIR"])
     connections = {port: port for port in ports}
-    connections.update({"vss": "0", "vtail": "vtail_off"})
+    connections.update({"vss": "0", "vtail": "vtail_off", "vcomp": "vcomp"})
     connections.update({net: f"node_{net}" for net in inner})
     outside = {net: connections[net] if net in connections else f"node_{net}" for net in RING_NETS}
+    nominal = operating.extracted[NOMINAL_CODE, float(corner_temp), vdd]
+    schematic = operating.schematic[NOMINAL_CODE, float(corner_temp), vdd]
 
     body = [
         f'.include "{probed}"',
         f"vsupply vdd 0 {vdd}",
         "vtail vtail_off 0 0",
         *trim_sources(NOMINAL_CODE, vdd),
+        f"vbias bias 0 {nominal.vtail:.6g}",
+        "xtempco vdd 0 bias vcomp whirl_tempco",
         f"xcore {' '.join(connections[port] for port in ports + inner)} whirl_core_probed",
         "",
         "* schematic ring",
         *trim_sources(NOMINAL_CODE, vdd, prefix="vtrim_n", net="trim_n", inverted=True),
-        *schematic_ring("vtail_off"),
+        f"vbias_schematic bias_schematic 0 {schematic.vtail:.6g}",
+        "xtempco_schematic vdd 0 bias_schematic vcomp_schematic whirl_tempco",
+        *schematic_ring("vtail_off", "vcomp_schematic"),
         "",
         "* probes",
         *[f"iprobe{index} 0 {outside[net]} dc 0 ac 0" for index, net in enumerate(RING_NETS)],
@@ -272,53 +405,83 @@ def node_capacitance(settings, vdd):
 
 # Ring constant
 
-def schematic_ring(vtail):
+def schematic_ring(vtail, vcomp):
+    trims = "trim_n0 trim_n1 trim_n2 trim_n3"
     return [
-        f"xstage1 vdd 0 n4 p4 p1 n1 {vtail} trim_n0 trim_n1 trim_n2 trim_n3 whirl_stage",
-        f"xstage2 vdd 0 p1 n1 p2 n2 {vtail} trim_n0 trim_n1 trim_n2 trim_n3 whirl_stage",
-        f"xstage3 vdd 0 p2 n2 p3 n3 {vtail} trim_n0 trim_n1 trim_n2 trim_n3 whirl_stage",
-        f"xstage4 vdd 0 p3 n3 p4 n4 {vtail} trim_n0 trim_n1 trim_n2 trim_n3 whirl_stage",
+        f"xstage1 vdd 0 n4 p4 p1 n1 {vtail} {trims} {vcomp} whirl_stage",
+        f"xstage2 vdd 0 p1 n1 p2 n2 {vtail} {trims} {vcomp} whirl_stage",
+        f"xstage3 vdd 0 p2 n2 p3 n3 {vtail} {trims} {vcomp} whirl_stage",
+        f"xstage4 vdd 0 p3 n3 p4 n4 {vtail} {trims} {vcomp} whirl_stage",
     ]
 
 
-def ring(settings, vdd, vtail, swing):
-    """Period and crossing slew of four schematic stages at a fixed tail gate."""
+def settled_period(early, late, where):
+    """The later of two mean periods, once the ring has settled."""
+    if early <= 0 or late <= 0:
+        raise BlockError(f"the ring run gives periods of {early:.4g} and {late:.4g} s {where}")
+    if abs(late - early) / late > SETTLED:
+        raise BlockError(f"the ring's period moves from {early * 1e9:.4g} to {late * 1e9:.4g} ns {where}, so it has not settled")
+    return late
+
+
+def ring(settings, operating, points):
+    """Period and crossing slew of four schematic stages at each (code, temp, vdd) of points.
+
+    The tail gate is held where the schematic replica loop puts it at that point, and a
+    whirl_tempco on the same tail gate drives the compensation.
+    """
     last = RING_FIRST_RISE + RING_RISES
     middle = RING_FIRST_RISE + RING_RISES // 2
+    code, _, vdd = points[0]
+    start = operating.schematic[points[0]]
     body = [
         f"vsupply vdd 0 {vdd}",
-        f"vtail vtail 0 {vtail:.6g}",
-        *trim_sources(NOMINAL_CODE, vdd, prefix="vtrim_n", net="trim_n", inverted=True),
-        *schematic_ring("vtail"),
-        f".ic v(p1)={vdd - swing:.6g} v(n1)={vdd:.6g}",
+        f"vtail vtail 0 {start.vtail:.6g}",
+        "xtempco vdd 0 vtail vcomp whirl_tempco",
+        *trim_sources(code, vdd, prefix="vtrim_n", net="trim_n", inverted=True),
+        *schematic_ring("vtail", "vcomp"),
+        f".ic v(p1)={vdd - start.swing:.6g} v(n1)={vdd:.6g}",
     ]
-    control = [
-        "save v(p4) v(n4)",
-        f"tran {RING_STEP:g} {RING_STOP:g}",
-        f"meas tran first when v(p4)=v(n4) rise={RING_FIRST_RISE}",
-        f"meas tran middle when v(p4)=v(n4) rise={middle}",
-        f"meas tran last when v(p4)=v(n4) rise={last}",
-        "let slope_p_wave = deriv(v(p4))",
-        "let slope_n_wave = deriv(v(n4))",
-        "meas tran slope_p find slope_p_wave at=$&last",
-        "meas tran slope_n find slope_n_wave at=$&last",
-        "let early = (middle - first)",
-        "let late = (last - middle)",
-        *[echo(name) for name in ("early", "late", "slope_p", "slope_n")],
-    ]
+
+    control, names, previous = ["save v(p4) v(n4)"], [], None
+    for point in points:
+        suffix = point_name(point)
+        code, temp, vdd = point
+        if previous is None or previous[1] != temp:
+            control.append(f"option temp={temp:g}")
+        control += [
+            f"alter vsupply dc={vdd:g}",
+            *alter_trims(code, vdd, "vtrim_n", inverted=True),
+            f"alter vtail dc={operating.schematic[point].vtail:.6g}",
+            f"tran {RING_STEP:g} {RING_STOP:g}",
+            f"meas tran first_{suffix} when v(p4)=v(n4) rise={RING_FIRST_RISE}",
+            f"meas tran middle_{suffix} when v(p4)=v(n4) rise={middle}",
+            f"meas tran last_{suffix} when v(p4)=v(n4) rise={last}",
+            "let slope_p_wave = deriv(v(p4))",
+            "let slope_n_wave = deriv(v(n4))",
+            f"meas tran slope_p_{suffix} find slope_p_wave at=$&last_{suffix}",
+            f"meas tran slope_n_{suffix} find slope_n_wave at=$&last_{suffix}",
+            f"let early_{suffix} = (middle_{suffix} - first_{suffix})",
+            f"let late_{suffix} = (last_{suffix} - middle_{suffix})",
+            f"let slew_{suffix} = (slope_p_{suffix} - slope_n_{suffix})",
+            *[echo(f"{name}_{suffix}") for name in ("early", "late", "slew")],
+        ]
+        names += [f"{name}_{suffix}" for name in ("early", "late", "slew")]
+        previous = point
     text = run(settings, "model_ring", "schematic ring", body, control)
-    found = values(text, ("early", "late", "slope_p", "slope_n"), "the ring run")
+    found = values(text, names, "the ring run")
 
     half = RING_RISES // 2
-    early, late = found["early"] / half, found["late"] / half
-    if early <= 0 or late <= 0:
-        raise BlockError(f"the ring run gives periods of {early:.4g} and {late:.4g} s")
-    if abs(late - early) / late > SETTLED:
-        raise BlockError(f"the ring's period moves from {early * 1e9:.4g} to {late * 1e9:.4g} ns, so it has not settled")
-    slew = found["slope_p"] - found["slope_n"]
-    if slew <= 0:
-        raise BlockError(f"the ring's differential slew at the crossing is {slew:.4g} V/s")
-    return late, slew
+    result = {}
+    for point in points:
+        suffix = point_name(point)
+        where = "at code {}, {:g} C and {:g} V".format(*point)
+        period = settled_period(found[f"early_{suffix}"] / half, found[f"late_{suffix}"] / half, where)
+        slew = found[f"slew_{suffix}"]
+        if slew <= 0:
+            raise BlockError(f"the ring's differential slew at the crossing is {slew:.4g} V/s {where}")
+        result[point] = (period, slew)
+    return result
 
 
 # Mismatch coefficients

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 # A printed line: "osc ss temp=-40.0 vdd=1.62: freq_mhz=8.1, duty_pct=47.2"
-LINE = re.compile(r"^(osc|loop|startup) (\S+)((?: \w+=\S+)*): (.+)$")
+LINE = re.compile(r"^(osc|loop|startup|temp) (\S+)((?: \w+=\S+)*): (.+)$")
 PAIR = re.compile(r"^(\w+)=(\S+)$")
 NETLISTS = re.compile(r"^Not a sign-off\. (.+?); runs in ")
 
@@ -16,6 +16,8 @@ DUTY_MARGIN = 1.5
 SWING_MIN = 90.0
 PHASE_MARGIN_MIN = 45.0
 STARTUP = (0.95, 1.05)
+TEMP_SPREAD_MAX = 8.0
+SUPPLIES = (1.62, 1.98)
 
 EXPECTED = {"osc": 1, "loop": 3, "startup": 2}
 
@@ -62,6 +64,7 @@ def _one(figures, name, where):
 
 def table(runs):
     """Rows of the crossing table, with every miss named."""
+    runs = {key: benches for key, benches in runs.items() if set(benches) - {"temp"}}
     if not runs:
         raise CrossingError("no crossing runs were read")
     rows = []
@@ -99,6 +102,27 @@ def table(runs):
     return rows
 
 
+def temperature_table(runs, corners):
+    """Temperature spread of each corner at both supply ends, with every miss named."""
+    spreads = {}
+    for (corner, vdd, _), benches in runs.items():
+        for figures in benches.get("temp", []):
+            if (corner, vdd) in spreads:
+                raise CrossingError(f"{corner} {vdd} V: more than one temp run")
+            spreads[(corner, vdd)] = _one(figures, "spread_pct", f"{corner} {vdd} V")
+    rows = []
+    for corner in corners:
+        for vdd in SUPPLIES:
+            if (corner, vdd) not in spreads:
+                raise CrossingError(f"{corner} {vdd} V: no temp run")
+            spread = spreads[(corner, vdd)]
+            rows.append((corner, vdd, spread, [] if spread <= TEMP_SPREAD_MAX else ["temperature spread"]))
+    extra = sorted(set(spreads) - {(corner, vdd) for corner in corners for vdd in SUPPLIES})
+    if extra:
+        raise CrossingError(f"temp runs at crossings that were not asked for: {extra}")
+    return rows
+
+
 HEADER = """# Crossing runs
 
 The shortest benches of each block ran once at the crossings that the specification's
@@ -112,6 +136,8 @@ held to 45 to 55 % with 1.5 points to spare, swing to at least 90 % of vdd, the 
 phase margin (worst of codes 0, 8 and 15) to at least 45 degrees, and the start-up ratio
 (furthest from 1 of the 1 us and 1 ms ramps) to 0.95 to 1.05. Frequency and power are
 shown for reference, since their rows hold at typical only and trim takes up the corners.
+The second table gives the temperature spread from -40 to 125 C at code 8 at both ends of
+the supply, held to the stretch row's 8 %.
 
 """
 
@@ -131,7 +157,7 @@ def extracted(folder):
     return sorted(path.name[:-len(".spice")] for path in folder.glob("*.spice") if not path.name.endswith(".schematic.spice"))
 
 
-def markdown(rows, command, simulated, layouts=()):
+def markdown(rows, command, simulated, layouts=(), temperature_rows=()):
     lines = [
         "| corner | vdd (V) | temp (C) | freq (MHz) | duty (%) | swing (% of vdd) | power (uW) | phase margin (deg) | op-amp pair VDS (V) | start-up ratio | misses |",
         "|---|---|---|---|---|---|---|---|---|---|---|",
@@ -149,23 +175,34 @@ def markdown(rows, command, simulated, layouts=()):
     ]
     if layouts:
         lines[-1] += f" Extracted from the layout: {', '.join(layouts)}."
+    if temperature_rows:
+        lines += ["", "| corner | vdd (V) | temperature spread (%) | misses |", "|---|---|---|---|"]
+        for corner, vdd, spread, misses in temperature_rows:
+            lines.append(f"| {corner} | {vdd:.2f} | {spread:.2f} | {', '.join(misses) or 'none'} |")
+        spreads = [row[2] for row in temperature_rows]
+        lines += ["", f"The temperature spread runs from {min(spreads):.2f} to {max(spreads):.2f} %."]
     return HEADER + "\n".join(lines) + "\n"
 
 
 def main(arguments):
-    if len(arguments) not in (3, 4):
-        sys.exit("usage: python3 -m whirl.crossings LOG OUTPUT [NETLIST_FOLDER]")
-    log, output = Path(arguments[1]), Path(arguments[2])
+    if len(arguments) != 6:
+        sys.exit("usage: python3 -m whirl.crossings LOG TEMP_LOG CORNERS OUTPUT NETLIST_FOLDER")
+    log, temp_log, output = Path(arguments[1]), Path(arguments[2]), Path(arguments[4])
+    corners = [name for name in arguments[3].split(",") if name]
     try:
         lines = log.read_text().splitlines()
+        temp_lines = temp_log.read_text().splitlines()
         rows = table(parse(lines))
+        temperature_rows = temperature_table(parse(temp_lines), corners)
         simulated = netlists(lines)
-        layouts = extracted(Path(arguments[3])) if len(arguments) == 4 else ()
+        if netlists(temp_lines) != simulated:
+            raise CrossingError("the two logs simulated different netlists")
+        layouts = extracted(Path(arguments[5]))
     except (OSError, CrossingError) as error:
         sys.exit(f"crossings: {error}")
-    output.write_text(markdown(rows, "make crossings", simulated, layouts))
-    misses = sum(1 for row in rows if row[-1])
-    print(f"crossings: {len(rows)} rows, {misses} with a miss, written to {output}")
+    output.write_text(markdown(rows, "make crossings", simulated, layouts, temperature_rows))
+    misses = sum(1 for row in rows + temperature_rows if row[-1])
+    print(f"crossings: {len(rows) + len(temperature_rows)} rows, {misses} with a miss, written to {output}")
 
 
 if __name__ == "__main__":

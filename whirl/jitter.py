@@ -43,6 +43,9 @@ CROSSING_TOLERANCE = 0.05
 LOOP_TOLERANCE = 0.005
 HEADER_VDD_TOLERANCE = 0.001
 
+# The stage under test, with its loads' compensation driven by a whirl_tempco on the same tail gate
+STAGE = "xstage vdd 0 inp inn outp outn vtail trim_n0 trim_n1 trim_n2 trim_n3 vcomp whirl_stage"
+
 NOISE_FILE = "stage_noise.txt"
 NOISE_COLUMNS = ("frequency", "onoise_spectrum")
 SOLVER_LINE = re.compile(r"Using (\S+).* as Direct Linear Solver", re.I)
@@ -147,6 +150,7 @@ def stage_deck(header, vdd, vtail, swing, code, start=SWEEP_START, stop=SWEEP_ST
         _include(header),
         _include(CELLS / "whirl_load.spice"),
         _include(CELLS / "whirl_stage.spice"),
+        _include(CELLS / "whirl_tempco.spice"),
         ".options sparse",
         "",
         f"vsupply vdd 0 {vdd}",
@@ -155,7 +159,8 @@ def stage_deck(header, vdd, vtail, swing, code, start=SWEEP_START, stop=SWEEP_ST
         f"vinn inn 0 dc {crossing}",
         f"vtail vtail 0 {vtail}",
         *_trim_sources(code, vdd),
-        "xstage vdd 0 inp inn outp outn vtail trim_n0 trim_n1 trim_n2 trim_n3 whirl_stage",
+        "xtempco vdd 0 vtail vcomp whirl_tempco",
+        STAGE,
         "",
         ".control",
         "set num_threads=1",
@@ -214,7 +219,7 @@ def replica_deck(header, vdd, swing, code):
     return [
         f"* whirl-clock jitter estimate, replica loop operating point, code {code}",
         _include(header),
-        *[_include(CELLS / f"{cell}.spice") for cell in ("whirl_bias", "whirl_opamp", "whirl_load", "whirl_replica")],
+        *[_include(CELLS / f"{cell}.spice") for cell in ("whirl_bias", "whirl_opamp", "whirl_load", "whirl_replica", "whirl_tempco")],
         ".options sparse",
         "",
         f"vsupply vdd 0 {vdd}",
@@ -223,7 +228,8 @@ def replica_deck(header, vdd, swing, code):
         *_trim_sources(code, vdd),
         "xbias vdd 0 vbn whirl_bias",
         "xopamp vdd 0 rep vref vtail vbn whirl_opamp",
-        "xreplica vdd 0 vtail trim_n0 trim_n1 trim_n2 trim_n3 rep whirl_replica",
+        "xreplica vdd 0 vtail trim_n0 trim_n1 trim_n2 trim_n3 rep vcomp whirl_replica",
+        "xtempco vdd 0 vtail vcomp whirl_tempco",
         "",
         ".control",
         "set num_threads=1",

@@ -1,4 +1,4 @@
-"""Frequency model of the ring, f = 1 / (2 N k R_L C_N), with its supply, temperature, trim and mismatch terms."""
+"""Frequency model of the ring, f = 1 / (2 N k R_eff C_N), with its supply, temperature, trim and mismatch terms."""
 
 import math
 from dataclasses import dataclass, field
@@ -17,35 +17,59 @@ class ModelError(ValueError):
     pass
 
 
+@dataclass(frozen=True)
+class TemperatureCurve:
+    """X(T) = X(27) (1 + c1 dT + c2 dT^2), with dT = T - 27 C."""
+
+    reference: float
+    c1: float = 0.0
+    c2: float = 0.0
+
+    @classmethod
+    def through(cls, by_temp):
+        """The curve through three block runs, one of them at 27 C."""
+        c1, c2 = temperature_coefficients(by_temp)
+        return cls(by_temp[REFERENCE_TEMP], c1, c2)
+
+    def __call__(self, temp):
+        delta = temp - REFERENCE_TEMP
+        return self.reference * (1 + self.c1 * delta + self.c2 * delta * delta)
+
+
 @dataclass
 class Parameters:
     """One corner's parameters, each from a block run at that corner."""
 
-    # ring constant, from the period of four schematic stages at their own replica's bias
-    k: float
+    # ring constant of four schematic stages at their own replica's bias, code 8, over temperature
+    k: TemperatureCurve
 
-    # chord resistance of the extracted replica load at the replica's swing, ohm, 27 C, every code
+    # chord resistance of the extracted replica load at the loop's swing, with its compensating
+    # device off, by code, over temperature
     r_load: dict
 
-    # temperature coefficients of that load at code 8, fitted to its runs at -40, 27 and 125 C
-    tc1: float
-    tc2: float
+    # conductance that the compensating device adds at the loop's swing and vcomp, by code, over temperature
+    g_comp: dict
 
     # mean node capacitance of the eight ring nodes of the extracted core, F, from an AC run with the tails off
     c_node: float
 
-    # corner supply, and the code-8 load at other supplies over the load at the corner supply,
-    # from the same load runs (the switches' gates swing with vdd)
+    # corner supply, and the code-8 load and ring constant at other supplies over their values at
+    # the corner supply, at the corner's temperature (the switches' gates, the compensation's gate
+    # and the junction capacitances move with vdd)
     vdd: float
-    supply_ratio: dict = field(default_factory=dict)
+    r_supply: dict = field(default_factory=dict)
+    k_supply: dict = field(default_factory=dict)
 
     # relative sigma of one load and of one node capacitor, from the kit's Pelgrom coefficients
     load_sigma: float = 0.0
     cap_sigma: float = 0.0
 
+    # ring constant at three codes over that at code 8, from rings at the corner's temperature
+    k_code: dict = field(default_factory=dict)
+
 
 def ring_constant(period, r_load, c_node, stages=STAGES):
-    """k from a ring's period: each of the 2 N half-period delays is k R_L C_N."""
+    """k from a ring's period: each of the 2 N half-period delays is k R_eff C_N."""
     for name, value in (("period", period), ("r_load", r_load), ("c_node", c_node)):
         if not (math.isfinite(value) and value > 0):
             raise ModelError(f"{name} must be positive and finite, not {value}")
@@ -56,7 +80,12 @@ def temperature_coefficients(r_by_temp, reference=REFERENCE_TEMP):
     """tc1 and tc2 of R(T) = R(T0) (1 + tc1 dT + tc2 dT^2) through three temperatures, one of them T0."""
     if len(r_by_temp) != 3 or reference not in r_by_temp:
         raise ModelError(f"three temperatures including {reference} C are needed, not {sorted(r_by_temp)}")
+    values = list(r_by_temp.values())
+    if not all(math.isfinite(value) for value in values):
+        raise ModelError(f"every value must be finite, not {values}")
     r0 = r_by_temp[reference]
+    if r0 == 0:
+        raise ModelError(f"the value at {reference} C is zero, so no relative coefficient exists")
     (t1, r1), (t2, r2) = [(t - reference, r) for t, r in sorted(r_by_temp.items()) if t != reference]
     y1, y2 = r1 / r0 - 1, r2 / r0 - 1
 
@@ -69,17 +98,66 @@ def temperature_coefficients(r_by_temp, reference=REFERENCE_TEMP):
     return tc1, tc2
 
 
+def curves(by_temp_and_code):
+    """A TemperatureCurve for each code, from {temp: {code: value}} at three temperatures."""
+    codes = [set(values) for values in by_temp_and_code.values()]
+    if not codes or any(found != codes[0] for found in codes):
+        raise ModelError("every temperature needs the same codes")
+    return {code: TemperatureCurve.through({temp: values[code] for temp, values in by_temp_and_code.items()})
+            for code in sorted(codes[0])}
+
+
+def curve_of(table, code, name):
+    if code not in table:
+        raise ModelError(f"no {name} for code {code}")
+    return table[code]
+
+
+def through_three(points, x):
+    """The quadratic through three points {x: y}, at x."""
+    if len(points) != 3:
+        raise ModelError(f"a quadratic needs three points, not {len(points)}")
+    (x0, y0), (x1, y1), (x2, y2) = sorted(points.items())
+    if x0 == x1 or x1 == x2:
+        raise ModelError("the three points must differ in x")
+    return (y0 * (x - x1) * (x - x2) / ((x0 - x1) * (x0 - x2))
+            + y1 * (x - x0) * (x - x2) / ((x1 - x0) * (x1 - x2))
+            + y2 * (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1)))
+
+
+def ring_constant_at(parameters, code, temp):
+    """k(code, T) = k(8, T) kappa(code), kappa quadratic in the code through the ring runs' codes."""
+    ratio = through_three(parameters.k_code, code) if parameters.k_code else 1.0
+    return parameters.k(temp) * ratio
+
+
 def load_resistance(parameters, code, temp):
-    if code not in parameters.r_load:
-        raise ModelError(f"no load resistance for code {code}")
-    delta = temp - REFERENCE_TEMP
-    return parameters.r_load[code] * (1 + parameters.tc1 * delta + parameters.tc2 * delta * delta)
+    """R_L(code, T) = R_L(code, 27) (1 + tc1 dT + tc2 dT^2)."""
+    return curve_of(parameters.r_load, code, "load resistance")(temp)
 
 
-def supply_term(parameters, vdd):
-    """R_L at vdd over R_L at the corner's supply, interpolated between the load runs."""
-    points = dict(parameters.supply_ratio)
-    points.setdefault(parameters.vdd, 1.0)
+def compensation_conductance(parameters, code, temp):
+    """G_comp(code, T) = G_comp(code, 27) (1 + g1 dT + g2 dT^2)."""
+    return curve_of(parameters.g_comp, code, "compensation conductance")(temp)
+
+
+def effective_load(r_load, g_comp):
+    """R_eff = 1 / (1 / R_L + G_comp)."""
+    conductance = 1 / r_load + g_comp
+    if not (math.isfinite(conductance) and conductance > 0):
+        raise ModelError(f"a load of {r_load:.4g} ohm with {g_comp:.4g} S beside it has no positive conductance")
+    return 1 / conductance
+
+
+def load(parameters, code, temp):
+    """R_eff(code, T) of one ring node at the corner's supply."""
+    return effective_load(load_resistance(parameters, code, temp), compensation_conductance(parameters, code, temp))
+
+
+def supply_term(ratios, corner_vdd, vdd):
+    """A value at vdd over its value at the corner's supply, interpolated between the runs at other supplies."""
+    points = dict(ratios)
+    points.setdefault(corner_vdd, 1.0)
     if vdd in points:
         return points[vdd]
     supplies = sorted(points)
@@ -92,10 +170,11 @@ def supply_term(parameters, vdd):
 
 
 def frequency(parameters, code=NOMINAL_CODE, temp=REFERENCE_TEMP, vdd=None):
-    """Clock frequency in Hz, f = 1 / (2 N k R_L(code, T, vdd) C_N)."""
+    """Clock frequency in Hz, f = 1 / (2 N k(code, T, vdd) R_eff(code, T, vdd) C_N)."""
     vdd = parameters.vdd if vdd is None else vdd
-    r_load = load_resistance(parameters, code, temp) * supply_term(parameters, vdd)
-    return 1 / (2 * STAGES * parameters.k * r_load * parameters.c_node)
+    ring = ring_constant_at(parameters, code, temp) * supply_term(parameters.k_supply, parameters.vdd, vdd)
+    r_load = load(parameters, code, temp) * supply_term(parameters.r_supply, parameters.vdd, vdd)
+    return 1 / (2 * STAGES * ring * r_load * parameters.c_node)
 
 
 def error_pct(model_hz, circuit_hz):
@@ -103,6 +182,18 @@ def error_pct(model_hz, circuit_hz):
     if not (math.isfinite(circuit_hz) and circuit_hz > 0 and math.isfinite(model_hz) and model_hz > 0):
         raise ModelError(f"frequencies must be positive and finite, not {model_hz} and {circuit_hz}")
     return abs(model_hz - circuit_hz) / circuit_hz * 100
+
+
+def worst_error(points):
+    """The point where the model lies farthest from the circuit, and that distance in percent.
+
+    points maps a name to a pair of frequencies, the model's and the circuit's.
+    """
+    if not points:
+        raise ModelError("no point to compare")
+    errors = {name: error_pct(*pair) for name, pair in points.items()}
+    name = max(errors, key=errors.get)
+    return name, errors[name]
 
 
 def strip_sigma(width, length, body_ohm, head_ohm, body_coefficient, head_coefficient):

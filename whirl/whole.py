@@ -19,6 +19,7 @@ CELL_INCLUDE = re.compile(r"^\s*\.inc\w*\s+[\"']?\S*\bcells/", re.I)
 INCLUDE_PATH = re.compile(r"^(\s*\.inc\w*\s+)[\"']?([^\"'\s]+)[\"']?(.*)$", re.I)
 PROJECT_ROOT = re.compile(r"\$ROOT\b|\$\{ROOT\}")
 END = re.compile(r"^\s*\.end\s*$", re.I)
+TEMPERATURE_LINE = re.compile(r"Doing analysis at TEMP\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)", re.I)
 
 
 REQUIRED = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
@@ -77,15 +78,25 @@ def rooted(line, deck):
     return line
 
 
-def deck_lines(title, code, settings, top=TOP, osc_deck=OSC_DECK):
-    """The osc bench on whirl_top at one code, with the listed cells from the signoff netlist."""
+def deck_lines(title, code, settings, top=TOP, osc_deck=OSC_DECK, temp=None, vdd=None):
+    """The osc bench on whirl_top at one code, with the listed cells from the signoff netlist.
+
+    A temperature or supply other than the corner's follows the header, whose own .temp and
+    .param vdd it overrides.
+    """
     top_lines = [line for line in until_end(lines_of(top)) if not INCLUDE.match(line)]
     osc = [rooted(line, osc_deck) for line in until_end(lines_of(osc_deck)[1:]) if not CELL_INCLUDE.match(line)]
+    conditions = []
+    if temp is not None:
+        conditions.append(f".temp {temp:g}")
+    if vdd is not None:
+        conditions.append(f".param vdd={vdd:g}")
     return [
         f"* {title}, code {code}, corner {settings['SIGNOFF_CORNER']}, "
-        f"{settings['SIGNOFF_VDD']} V, {settings['SIGNOFF_TEMP']} C",
+        f"{supply_of(settings, vdd):g} V, {temp_of(settings, temp):g} C",
         f'.include "{Path(settings["SIGNOFF_HEADER"]).resolve()}"',
         f'.include "{Path(settings["SIGNOFF_NETLIST"]).resolve()}"',
+        *conditions,
         ".control",
         "set num_threads=1",
         ".endc",
@@ -96,32 +107,54 @@ def deck_lines(title, code, settings, top=TOP, osc_deck=OSC_DECK):
     ]
 
 
-def frequency(name, kept_name, title, code, settings, top=TOP, osc_deck=OSC_DECK):
+def analysis_temperatures(text):
+    return {float(match[1]) for match in TEMPERATURE_LINE.finditer(text)}
+
+
+def frequency(name, kept_name, title, code, settings, top=TOP, osc_deck=OSC_DECK, temp=None, vdd=None):
     """Run the whole IP at one code in SIGNOFF_DIR and return its clock frequency in MHz.
 
-    The deck is name.sp and its waveform is kept as kept_name.
+    The deck is name.sp and its waveform is kept as kept_name. temp and vdd default to the corner's.
     """
     folder = Path(settings["SIGNOFF_DIR"])
     waveform = folder / post.OSC_FILE
     kept = folder / kept_name
+    where = f"code {code}"
+    if temp is not None or vdd is not None:
+        where += f" at {supply_of(settings, vdd):g} V and {temp_of(settings, temp):g} C"
 
     # A waveform left from an earlier run would pass for this one
     waveform.unlink(missing_ok=True)
     kept.unlink(missing_ok=True)
 
     try:
-        spice.run(folder, name, deck_lines(title, code, settings, top, osc_deck))
+        text = spice.run(folder, name, deck_lines(title, code, settings, top, osc_deck, temp, vdd))
     except spice.SpiceError as error:
-        raise WholeError(f"code {code}: {error}") from None
+        raise WholeError(f"{where}: {error}") from None
 
     # Checks of the run
     log = folder / f"{name}.log"
     if not waveform.is_file():
-        raise WholeError(f"code {code}: the run wrote no {post.OSC_FILE}, see {log}")
+        raise WholeError(f"{where}: the run wrote no {post.OSC_FILE}, see {log}")
     waveform.rename(kept)
+
+    temperatures = analysis_temperatures(text)
+    if temperatures != {temp_of(settings, temp)}:
+        found = ", ".join(f"{point:g}" for point in sorted(temperatures)) or "none"
+        raise WholeError(f"{where}: the run was analysed at {found} C, not at {temp_of(settings, temp):g} C, see {log}")
 
     columns = read_table(kept, post.COLUMNS)
     final = columns[post.SUPPLY][-1]
-    if abs(final - float(settings["SIGNOFF_VDD"])) > SUPPLY_TOLERANCE:
-        raise WholeError(f"code {code}: the supply ends at {final:.4g} V, not at the corner's {settings['SIGNOFF_VDD']} V")
+    target = supply_of(settings, vdd)
+    if abs(final - target) > SUPPLY_TOLERANCE:
+        owner = "the corner's" if vdd is None else "the asked"
+        raise WholeError(f"{where}: the supply ends at {final:.4g} V, not at {owner} {target:g} V")
     return clock_figures(columns, post.CLOCK, post.SUPPLY, post.CURRENT, post.TIME).freq_mhz
+
+
+def supply_of(settings, vdd):
+    return float(settings["SIGNOFF_VDD"]) if vdd is None else vdd
+
+
+def temp_of(settings, temp):
+    return float(settings["SIGNOFF_TEMP"]) if temp is None else temp
