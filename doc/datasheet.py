@@ -26,6 +26,7 @@ from whirl.waveform import WaveformError, read_table  # noqa: E402
 
 DEFAULT_RUN = Path("build/signoff/whirl")
 DEFAULT_BENCHES = Path("build/datasheet")
+DEFAULT_UNCOMPENSATED = Path("build/datasheet_off")
 OUTPUT = ROOT / "doc"
 
 # Corners and sweep points of the run
@@ -279,12 +280,12 @@ def supply_sweeps(spec):
     return np.array(post.SUPPLY_POINTS), sweeps
 
 
-def temp_sweeps(spec):
+def temp_sweeps(spec, bench="temp"):
     """Frequency against temperature at 1.8 V, by corner."""
     names = [f"freq_{post._point_name(celsius, 'p')}c_mhz" for celsius in TEMPS]
     sweeps = {}
     for corner in CORNERS:
-        path = spec / "temp" / NOMINAL_FOLDER.format(corner=corner) / "post.log"
+        path = spec / bench / NOMINAL_FOLDER.format(corner=corner) / "post.log"
         figures = read_figures(path, names)
         sweeps[corner] = np.array([figures[name] for name in names])
     return np.array(TEMPS), sweeps
@@ -361,15 +362,25 @@ def plot_supply(volts, sweeps, title, path):
     return _save(figure, path)
 
 
-def plot_temp(celsius, sweeps, title, path):
+def relative_pct(celsius, sweep):
+    """Each point's departure from the 27 C point, in percent."""
+    reference = sweep[list(celsius).index(27)]
+    return (sweep / reference - 1) * 100
+
+
+def plot_temp(celsius, sweeps, title, path, uncompensated=None):
     figure, axes = _figure()
     for index, corner in enumerate(CORNERS):
-        axes.plot(celsius, sweeps[corner], marker=MARKERS[corner], markersize=4, fillstyle="none", color=f"C{index}",
-                  label=corner)
+        axes.plot(celsius, relative_pct(celsius, sweeps[corner]), marker=MARKERS[corner], markersize=4,
+                  fillstyle="none", color=f"C{index}", label=corner)
+        if uncompensated is not None:
+            axes.plot(celsius, relative_pct(celsius, uncompensated[corner]), "--", marker=MARKERS[corner],
+                      markersize=3, fillstyle="none", color=f"C{index}", alpha=0.6,
+                      label=f"{corner}, compensation off")
     axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("frequency (MHz)")
+    axes.set_ylabel("frequency against 27 C (%)")
     axes.set_title(f"Frequency against temperature, code 8, 1.8 V\n{title}", fontsize=9)
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=6, ncol=2)
     return _save(figure, path)
 
 
@@ -450,6 +461,8 @@ def main(arguments=None):
     parser.add_argument("run", nargs="?", type=Path, default=DEFAULT_RUN)
     parser.add_argument("--benches", type=Path, default=DEFAULT_BENCHES,
                         help="run of sizing/datasheet.toml, drawn when the folder exists")
+    parser.add_argument("--uncompensated", type=Path, default=DEFAULT_UNCOMPENSATED,
+                        help="run of the temp_off bench of sizing/datasheet.toml, drawn when the folder exists")
     parser.add_argument("--residual", type=Path,
                         help="run of sizing/residual.toml, whose model draws the trim curves")
     parser.add_argument("--out", type=Path, default=OUTPUT)
@@ -466,6 +479,9 @@ def main(arguments=None):
 
         volts, supply = supply_sweeps(spec)
         celsius, temperature = temp_sweeps(spec)
+        uncompensated = None
+        if options.uncompensated.exists():
+            uncompensated = temp_sweeps(options.uncompensated / "spec", "temp_off")[1]
         frequency, duty = mismatch_samples(spec, sample_numbers(entries, values))
         residual_spec = None
         if options.residual is not None:
@@ -494,7 +510,7 @@ def main(arguments=None):
     options.out.mkdir(parents=True, exist_ok=True)
     written = [
         plot_supply(volts, supply, title, options.out / "datasheet_supply.png"),
-        plot_temp(celsius, temperature, title, options.out / "datasheet_temperature.png"),
+        plot_temp(celsius, temperature, title, options.out / "datasheet_temperature.png", uncompensated),
         plot_mismatch(frequency, duty, title, options.out / "datasheet_mismatch.png"),
         plot_trim(searches, models, title, options.out / "datasheet_trim.png"),
     ]
@@ -504,6 +520,9 @@ def main(arguments=None):
         ("mismatch frequency", f"osc post.log, {len(frequency)} samples", frequency, "MHz"),
         ("mismatch duty", f"osc post.log, {len(duty)} samples", duty, "%"),
     ]
+    if uncompensated is not None:
+        drawn.append(("frequency against temperature, compensation off", "temp_off post.log, 5 sweeps",
+                      np.concatenate(list(uncompensated.values())), "MHz"))
     for corner in TRIM_CORNERS:
         drawn.append((f"trim search {corner}", f"trim_search.txt, {len(searches[corner][0])} codes", searches[corner][1], "MHz"))
         if corner in models:

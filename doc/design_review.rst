@@ -77,9 +77,9 @@ a table that the project runs.
 Departures from the plan
 ------------------------
 
-The design keeps the plan's blocks and operating point. Three sizes moved once the
-circuits were simulated and drawn, and the converter gained an input stage. None of
-these changes the architecture.
+The design keeps the plan's operating point. Three sizes moved once the circuits were
+simulated and drawn, the converter gained an input stage, and the temperature
+compensation added a fifth leaf block.
 
 .. list-table::
    :header-rows: 1
@@ -90,10 +90,11 @@ these changes the architecture.
      - Reason
    * - MIM per node
      - 18 to 21 um square
-     - 21.4 um square
+     - 21.5 um square
      - The four-stage ring gave k = 0.61, the hard-switching end of the bracket, so
        the node needs 0.98 pF. The side went from 21.7 to 21.4 um once the drawn
-       core added 13 to 20 fF of wiring to each node.
+       core added 13 to 20 fF of wiring to each node, and back to 21.5 um with the
+       compensation, which sped the slow corner out of its trim step.
    * - Trim unit
      - about 4 % of R_L(8)
      - 4.45 % (890 ohm)
@@ -108,6 +109,15 @@ these changes the architecture.
      - source followers and MIM coupling ahead of the OTA
      - The ring's offset between its outputs and the OTA's mirrors spread the duty
        cycle by 2.08 points (finding 8 below).
+   * - Temperature compensation
+     - a conductance beside each load, a tail that grows with temperature, or a node
+       capacitance that falls, with a vdd-referred gate bias
+     - a PMOS beside each of the nine loads and a fifth leaf block, whirl_tempco, whose
+       diode takes its current from vtail
+     - A device in weak inversion acts as a current source, which the replica cancels,
+       so the device sits just above its threshold. Taking the diode's current from the
+       loop makes the share follow the code without switches and holds it over the
+       supply (findings 12, 17 and 18 below).
 
 Review of the first cut
 -----------------------
@@ -172,3 +182,127 @@ found four faults that the drawn core would have frozen in.
        the ramp at tt from the ``wake`` bench.
      - The ``osc`` waveform after the ramp at tt, from ``signoff run
        signoff/whirl.toml``, read edge by edge.
+
+Review of the drawn core, the model and the datasheet
+-----------------------------------------------------
+
+A third review read the drawn core, the model and the datasheet, and ran held-out cases
+on a clean clone (the whole CI with an empty HOME, ``make osc`` on a fresh clone with an
+empty environment, 60 mismatch samples each at ss and ff, the wake bench at tt and ss, and
+the model's tt parameters against the temp bench). It found five faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - From -40 to 125 C the clock fell 12.85 to 13.14 % at every corner, against the
+       stretch row's 8 %. The load gave 8.5 points and the ring constant k the rest.
+     - high
+     - A PMOS in parallel with each of the nine loads, just above its threshold, with
+       its gate line from a new block, whirl_tempco. The line sits at 0.9 of the VSG of
+       a PMOS diode that carries a mirror of the ring's tail current, so the device's
+       overdrive grows as its threshold falls with temperature, and its share of the
+       load follows the code. Five attempts are in the note "Temperature compensation,
+       the attempts". @@SPREAD@@
+     - Rows ``temp_spread_stretch`` (code 8) and ``temp_spread_codes`` (codes 0 and 15,
+       project row, at most 8 %) at every corner, the fault
+       ``ring_compensation_open`` caught by the project row ``freq_hot``, and the
+       temperature spread at 1.62 and 1.98 V in the crossing table.
+   * - 13
+     - The model took k at each corner's own temperature only, and read -1.9 % and
+       +3.1 % against the whole IP at -40 and 125 C at tt.
+     - medium
+     - k, the resistor and the compensating conductance each come from block runs at
+       -40, 27 and 125 C, fitted as quadratics in temperature, with k also taken at
+       codes 0 and 15 and at the supply ends. @@MODEL@@
+     - Project row ``model_temperature``: the model against the whole IP at -40 and
+       125 C and at codes 0 and 15, at most 2 % at every corner.
+   * - 14
+     - On a fresh clone with an empty HOME and environment, ``make osc`` stopped at
+       ``import gdstk``, because only .ci/run made the Python environment.
+     - medium
+     - The Makefile makes the environment in .venv from requirements.txt as the first
+       prerequisite of every target that runs Python, and puts it first on PATH for
+       signoff's post lines and command benches. .ci/run installs the system packages
+       and calls ``make check``.
+     - ``make osc`` in a fresh clone under ``env -i`` with an empty HOME, and .ci/run
+       on a clean clone.
+   * - 15
+     - After a 0.5 us supply ramp the first high phase of clk is 41 % of the settled one
+       at ss and 83 % at tt.
+     - low
+     - Not repaired here. The clean-start mode of the plan's section "Modes" (clk held
+       low until the loop settles and a count of periods has passed, with a ready
+       output) repairs it.
+     - The wake bench's pulse widths, once that mode is built.
+   * - 16
+     - Only the core is drawn. The bias, op-amp, converter and the top are schematics
+       with estimated wire loads, the whole area is an estimate, and there is no LEF or
+       behavioural view.
+     - medium
+     - Not repaired here. The plan's section "The whole IP drawn" repairs it, and
+       whirl_tempco joins the blocks to be drawn.
+     - A configuration of kind analog for each drawn block and for whirl_top.
+
+Review of the plan after the specification
+------------------------------------------
+
+A fourth review read the plan's section "After the specification" with the cells and the
+results, and worked cases through it from the netlists and the kit's model cards. It found
+five faults, two of them in the compensation built here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - A compensating device that the code does not switch holds its share of the load
+       only at code 8. Its share is 1.31 times larger at code 0 and 0.70 times at code
+       15.
+     - high
+     - The diode that sets the gate line carries a mirror of the tail current, which the
+       replica loop sets in proportion to the load's conductance at each code. The
+       device's current therefore follows the code, with no switches. @@CODES@@
+     - Project row ``temp_spread_codes`` and the row ``trimmed_error`` at every corner.
+   * - 18
+     - A gate bias from a PMOS diode on the beta multiplier cancels the threshold and
+       barely rises with temperature. One referred to vss moves with the supply.
+     - high
+     - The line is referred to vdd and sits at 0.9 of the diode's VSG, so a tenth of the
+       threshold is left in the device's overdrive on purpose and falls with
+       temperature. The diode's current comes from the loop, which holds it over the
+       supply. @@SUPPLY@@
+     - Rows ``temp_spread_stretch`` and ``supply_spread`` at every corner and both
+       temperature ends.
+   * - 19
+     - Holding vbn low does not stop the bias. The start-up turns it back on, and the
+       converter's gate-bias chain and the compensation's divider hang from vdd.
+     - high, for the enable mode
+     - Not repaired here. The enable mode of the plan's section "Modes" opens every bias
+       chain, whirl_tempco's divider included.
+     - A row of en-low current, once that mode is built.
+   * - 20
+     - Powering down on en's edge leaves a short pulse or a stuck clock.
+     - medium, for the enable mode
+     - Not repaired here. The enable mode's sequence (synchronised en, gate closed in a
+       low phase, ready dropped, power-down a period later) repairs it.
+     - A bench that drops en at several phases, once that mode is built.
+   * - 21
+     - The swing cannot tune the voltage-controlled variant, and a ground-referred
+       control breaks the supply row.
+     - medium, for the variant
+     - Not repaired here. The variant whirl_vco takes vctrl through a V-to-I mirrored into
+       vdd-referred gate biases of devices in all nine loads, which can share the
+       compensating devices' place in the load.
+     - The variant's supply and tuning rows, once it is built.

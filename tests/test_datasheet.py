@@ -343,9 +343,10 @@ def made_up_run(folder):
     return folder
 
 
-def run_script(run, tmp_path, benches=None):
+def run_script(run, tmp_path, benches=None, uncompensated=None):
     out = tmp_path / "png"
-    arguments = [str(run), "--benches", str(benches or tmp_path / "no_benches"), "--out", str(out)]
+    arguments = [str(run), "--benches", str(benches or tmp_path / "no_benches"),
+                 "--uncompensated", str(uncompensated or tmp_path / "no_uncompensated"), "--out", str(out)]
     status = datasheet.main(arguments)
     return status, out
 
@@ -479,3 +480,35 @@ if __name__ == "__main__":
     # `PYTHONPATH=. python3 tests/test_datasheet.py` rewrites the made-up clocks in tests/cases
     write_wrdata(WAKE_CASE, wake_clock())
     write_wrdata(STEP_CASE, step_clock())
+
+
+def test_relative_to_27_c():
+    celsius = np.array(datasheet.TEMPS)
+    sweep = np.array([11.0, 10.5, 10.0, 9.5, 9.0, 8.0])
+    assert datasheet.relative_pct(celsius, sweep) == pytest.approx([10.0, 5.0, 0.0, -5.0, -10.0, -20.0])
+
+
+def uncompensated_run(folder, skip=None):
+    for index, corner in enumerate(datasheet.CORNERS):
+        if corner == skip:
+            continue
+        lines = [f"freq_{name}c_mhz = {11 + index - celsius / 50:.4f}" for name, celsius in
+                 (("m40", -40), ("m10", -10), ("27", 27), ("60", 60), ("90", 90), ("125", 125))]
+        write(folder / "spec" / "temp_off" / f"{corner}_temp_27_vdd_1.8" / "post.log",
+              "spread_pct = 26\n" + "\n".join(lines) + "\n")
+    return folder
+
+
+def test_script_draws_the_curves_with_compensation_off(tmp_path, capsys):
+    status, out = run_script(made_up_run(tmp_path / "run"), tmp_path, uncompensated=uncompensated_run(tmp_path / "off"))
+    printed_text = capsys.readouterr().out
+    assert status == 0
+    assert (out / "datasheet_temperature.png").is_file()
+    assert "| frequency against temperature, compensation off | temp_off post.log, 5 sweeps |" in printed_text
+
+
+def test_script_fails_on_a_missing_corner_with_compensation_off(tmp_path, capsys):
+    off = uncompensated_run(tmp_path / "off", skip="sf")
+    status, _ = run_script(made_up_run(tmp_path / "run"), tmp_path, uncompensated=off)
+    assert status == 1
+    assert "temp_off" in capsys.readouterr().err

@@ -7,7 +7,11 @@ vdd, and sets every tail current from it. The stage delay then follows the load
 resistance and the node capacitance, not the supply. The converter follows the last
 stage's two outputs, couples each through a MIM so that it is compared about its own mean,
 and a symmetric OTA turns the small swing into a CMOS clock. A static 4-bit code trims
-all nine loads together.
+all nine loads together. Each load has a PMOS in parallel, just above its threshold,
+whose gate line whirl_tempco holds at 0.9 of a diode's VSG. The device turns on harder as
+its threshold falls with temperature, which cancels the rise of the resistor and of the
+ring constant, and the diode's current comes from the tail mirror, so the device's share
+of the load follows the trim code.
 
 ```
  vdd ───────┬──────────────────┬───────────────────────────┬──────────────────────┐
@@ -17,8 +21,11 @@ all nine loads together.
      │ beta mult. ├──┬─>│ two stages  │          │  whirl_ring        │ outn  │ OTA and    │
      │ start-up   │  │  └──▲──────▲───┘          │  whirl_replica     ├──────>│ buffer     │
      └────────────┘  │ inp │  inn │              └───┬───────────▲────┘       └───▲────────┘
-                     │     │      └── vref           │ rep       │ trim[3:0]      │ vbn
-                     │     └─────────────────────────┘                            │
+                     │     │      └── vref           │ rep   ▲   │ trim[3:0]      │ vbn
+                     │     └─────────────────────────┘       │ vcomp              │
+                     │                  vtail ┌──────────────┴─┐                  │
+                     │                  ─────>│ whirl_tempco   │                  │
+                     │                        └────────────────┘                  │
                      └────────────────────────────────────────────────────────────┘
 ```
 
@@ -79,31 +86,39 @@ temperature spread and the design review's trim-step aim.
 
 ## Use
 
-`make layout` writes the drawn core to `build/gds/whirl_core.gds`, and `make plot` draws
-`doc/whirl_core.png` from it. `make osc` runs the whole oscillator at tt and prints its
-frequency, duty cycle, swing and power. `make check` is the test command. It runs the
-pytest cases of the measurement code, draws the core, then runs `signoff run` on every
+Two commands do all the set-up on a new machine. `make osc` runs the whole oscillator at
+tt and prints its frequency, duty cycle, swing and power. `make check` is the test
+command. It runs the pytest cases, draws the core, then runs `signoff run` on every
 configuration in `signoff/` (`whirl.toml` for the locked rows, `core.toml` for the drawn
-core's drc, lvs and extraction), and prints `signoff/pending`. A full `.ci/run` took
-9.5 minutes on 8 cores, from a clean clone with an empty HOME.
+core's drc, lvs and extraction), and prints `signoff/pending`. The first target that runs
+Python makes the environment in `.venv` from `requirements.txt`, and the Makefile puts it
+first on PATH, so signoff's post lines and command benches use it too. @@CI@@
+
+`make layout` writes the drawn core to `build/gds/whirl_core.gds`, and `make plot` draws
+`doc/whirl_core.png` from it.
 
 `make tables` rebuilds the sizing tables in `sizing/tables/` from the kit,
-`make crossings` writes the crossing table, and `make residual` runs the model bench at
-nine process corners and writes the document "Trim residual between the corners". CI runs
-none of them.
+`make crossings` writes the crossing table with the temperature spread of every corner at
+1.62 and 1.98 V, and `make residual` runs the model bench at nine process corners and
+writes the document "Trim residual between the corners". CI runs none of them.
 
 `make datasheet` draws the datasheet plots `doc/datasheet_*.png` from the last full run in
 `build/signoff/whirl` and the model of `build/residual`, and prints the figures that they
 were drawn from. It starts no simulation and fails when either run is missing. The
 start-up and supply-step benches of `sizing/datasheet.toml` run with
 `signoff sim sizing/datasheet.toml wake step --corner tt -j 2 --out build/datasheet`,
-and the supply-step plot is added when that folder exists.
+and the supply-step plot is added when that folder exists. The temperature plot adds the
+curves with the compensating devices held off when `build/datasheet_off` holds a run of
+`signoff sim sizing/datasheet.toml temp_off --corner tt,ss,ff,sf,fs --at vdd=1.8 --at
+temp=27 -j 5 --out build/datasheet_off`.
 
 ## Tools
 
 The project needs ngspice 45, Magic, netgen and KLayout, the sky130A kit under
-`$PDK_ROOT`, Python 3.11 with numpy, matplotlib, pytest and gdstk, patch, and `signoff`,
-the project's sign-off command. Only the last line of a
+`$PDK_ROOT`, make, patch, Python 3 with its venv module, and `signoff`, the project's
+sign-off command. The Makefile installs numpy, matplotlib, pytest and gdstk from PyPI into
+`.venv`, and `.ci/run` installs make, patch and python3-venv from Debian when they are
+missing. Only the last line of a
 `signoff run` decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in `signoff/pending`.
 
