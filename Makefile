@@ -2,8 +2,9 @@ VENV := .venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# signoff's post lines and command benches call python3, which must be the environment's
-export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+# signoff's post lines and command benches call python3, which must be the environment's.
+# The EDA tools install under /usr/local/bin, which a bare environment leaves off PATH.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH):/usr/local/bin
 
 .PHONY: osc check test signoff tables crossings residual layout plot datasheet clean
 
