@@ -22,6 +22,6 @@ xswitch0 tap0 trim_n0 tap1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.8
 * temperature compensation
 * Just above its threshold, in parallel with the resistor. Its gate line comes from
 * whirl_tempco, so its conductance rises when hot, where the resistor rises, and follows
-* the tail current, so its share of the load holds at every code.
+* the tail current, so it tracks the trim code without switches.
 xcomp out comp vdd vdd sky130_fd_pr__pfet_01v8 w=33 l=1 nf=2 ad=9.57 as=9.57 pd=67.16 ps=67.16 $ width sets its share, length matches the diode
 .ends whirl_load

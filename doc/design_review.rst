@@ -209,7 +209,10 @@ the model's tt parameters against the temp bench). It found five faults.
        a PMOS diode that carries a mirror of the ring's tail current, so the device's
        overdrive grows as its threshold falls with temperature, and its share of the
        load follows the code. Five attempts are in the note "Temperature compensation,
-       the attempts". @@SPREAD@@
+       the attempts". On the
+       extracted core the spread at code 8 is 2.90 to 4.36 %, at code 0 5.66 to
+       7.59 % and at code 15 3.11 to 6.07 % (``signoff run signoff/whirl.toml``). The
+       plan's aim of 4 % at code 8 is missed at ss (4.32 %) and sf (4.36 %).
      - Rows ``temp_spread_stretch`` (code 8) and ``temp_spread_codes`` (codes 0 and 15,
        project row, at most 8 %) at every corner, the fault
        ``ring_compensation_open`` caught by the project row ``freq_hot``, and the
@@ -220,7 +223,10 @@ the model's tt parameters against the temp bench). It found five faults.
      - medium
      - k, the resistor and the compensating conductance each come from block runs at
        -40, 27 and 125 C, fitted as quadratics in temperature, with k also taken at
-       codes 0 and 15 and at the supply ends. @@MODEL@@
+       codes 0 and 15 and at the supply ends. The worst
+       error over those four points is 0.25 to 0.55 % at the five corners, and against
+       the corner's own conditions 0.15 to 0.30 % (``signoff run
+       signoff/whirl.toml``).
      - Project row ``model_temperature``: the model against the whole IP at -40 and
        125 C and at codes 0 and 15, at most 2 % at every corner.
    * - 14
@@ -273,7 +279,10 @@ five faults, two of them in the compensation built here.
      - high
      - The diode that sets the gate line carries a mirror of the tail current, which the
        replica loop sets in proportion to the load's conductance at each code. The
-       device's current therefore follows the code, with no switches. @@CODES@@
+       device's current therefore follows the code, with no switches. The spread at codes 0 and 15 stays within 3.11 to 7.59 % at every
+       corner. Code 0 keeps a little less compensation than code 8, and the refit of
+       the trim was a node MIM of 21.5 um in place of 21.4 um, after which the corners
+       trim within 0.69 to 1.36 %.
      - Project row ``temp_spread_codes`` and the row ``trimmed_error`` at every corner.
    * - 18
      - A gate bias from a PMOS diode on the beta multiplier cancels the threshold and
@@ -282,7 +291,9 @@ five faults, two of them in the compensation built here.
      - The line is referred to vdd and sits at 0.9 of the diode's VSG, so a tenth of the
        threshold is left in the device's overdrive on purpose and falls with
        temperature. The diode's current comes from the loop, which holds it over the
-       supply. @@SUPPLY@@
+       supply. The devices' conductance moves 1.6 % from 1.62 to 1.98 V at tt
+       (model bench, code 8, 27 C), and the supply spread stays within 0.78 to 1.13 %
+       at every corner and both temperature ends.
      - Rows ``temp_spread_stretch`` and ``supply_spread`` at every corner and both
        temperature ends.
    * - 19

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 REPORT = ROOT / "build" / "signoff" / "core" / "report.json"
 DRAWN = "whirl_core"
-UNDRAWN = ("whirl_bias", "whirl_opamp", "whirl_conv")
+UNDRAWN = ("whirl_bias", "whirl_opamp", "whirl_conv", "whirl_tempco")
 
 # Footprint margins, um: contacts beside a gate, heads of a poly strip, spacing round a MIM
 GATE_MARGIN = 1.0

@@ -110,19 +110,27 @@ def temp_lines():
 
 def test_temperature_table():
     rows = temperature_table(parse(temp_lines()), ["tt", "ss"])
-    assert [(corner, vdd, spread) for corner, vdd, spread, _ in rows] == [
+    assert [(corner, vdd, by_code[8]) for corner, vdd, by_code, _ in rows] == [
         ("tt", 1.62, 3.1), ("tt", 1.98, 8.4), ("ss", 1.62, 4.2), ("ss", 1.98, 2.5)]
-    assert [misses for *_, misses in rows] == [[], ["temperature spread"], [], []]
+    assert [misses for *_, misses in rows] == [[], ["code 8"], ["code 0"], []]
+    assert rows[2][2] == {8: 4.2, 0: 8.6, 15: 3.3}
+    assert rows[0][2][0] is None
+
+
+def test_temperature_table_repeated_run_fails():
+    repeated = temp_lines() + [temp_lines()[0]]
+    with pytest.raises(CrossingError, match="more than one temp run"):
+        temperature_table(parse(repeated), ["tt", "ss"])
 
 
 def test_temperature_table_missing_corner_fails():
-    with pytest.raises(CrossingError, match="ff 1.62 V: no temp run"):
+    with pytest.raises(CrossingError, match="ff 1.62 V: no temp run at code 8"):
         temperature_table(parse(temp_lines()), ["tt", "ss", "ff"])
 
 
 def test_temperature_table_missing_supply_fails():
     cut = [line for line in temp_lines() if "ss temp=27 vdd=1.98" not in line]
-    with pytest.raises(CrossingError, match="ss 1.98 V: no temp run"):
+    with pytest.raises(CrossingError, match="ss 1.98 V: no temp run at code 8"):
         temperature_table(parse(cut), ["tt", "ss"])
 
 
@@ -145,5 +153,7 @@ def test_temp_lines_leave_the_crossing_table_alone():
 def test_markdown_shows_temperature_table():
     rows = table(parse(lines()))
     text = markdown(rows, "make crossings", netlists(lines()), (), temperature_table(parse(temp_lines()), ["tt", "ss"]))
-    assert "| tt | 1.98 | 8.40 | temperature spread |" in text
-    assert "runs from 2.50 to 8.40 %" in text
+    assert "| tt | 1.98 | 8.40 | not run | not run | code 8 |" in text
+    assert "| ss | 1.62 | 4.20 | 8.60 | 3.30 | code 0 |" in text
+    assert "At code 8 runs from 2.50 to 8.40 %" not in text
+    assert "at code 8 runs from 2.50 to 8.40 %. At codes 0 and 15 it runs from 3.30 to 8.60 %." in text

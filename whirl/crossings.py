@@ -18,6 +18,8 @@ PHASE_MARGIN_MIN = 45.0
 STARTUP = (0.95, 1.05)
 TEMP_SPREAD_MAX = 8.0
 SUPPLIES = (1.62, 1.98)
+NOMINAL_CODE = 8
+END_CODES = (0, 15)
 
 EXPECTED = {"osc": 1, "loop": 3, "startup": 2}
 
@@ -51,6 +53,8 @@ def parse(lines):
             figures[pair.group(1)] = value
         if "vdd" not in place or "temp" not in place:
             raise CrossingError(f"line {number}: no vdd or temp in {where!r}")
+        if bench == "temp":
+            figures["code"] = float(place.get("code", NOMINAL_CODE))
         key = (corner, float(place["vdd"]), float(place["temp"]))
         runs.setdefault(key, {}).setdefault(bench, []).append(figures)
     return runs
@@ -103,21 +107,25 @@ def table(runs):
 
 
 def temperature_table(runs, corners):
-    """Temperature spread of each corner at both supply ends, with every miss named."""
+    """Temperature spread of each corner at both supply ends, at code 8 and at the end codes
+    where they ran, with every miss named."""
     spreads = {}
     for (corner, vdd, _), benches in runs.items():
         for figures in benches.get("temp", []):
-            if (corner, vdd) in spreads:
-                raise CrossingError(f"{corner} {vdd} V: more than one temp run")
-            spreads[(corner, vdd)] = _one(figures, "spread_pct", f"{corner} {vdd} V")
+            key = (corner, vdd, int(figures["code"]))
+            if key in spreads:
+                raise CrossingError(f"{corner} {vdd} V code {key[2]}: more than one temp run")
+            spreads[key] = _one(figures, "spread_pct", f"{corner} {vdd} V code {key[2]}")
     rows = []
     for corner in corners:
         for vdd in SUPPLIES:
-            if (corner, vdd) not in spreads:
-                raise CrossingError(f"{corner} {vdd} V: no temp run")
-            spread = spreads[(corner, vdd)]
-            rows.append((corner, vdd, spread, [] if spread <= TEMP_SPREAD_MAX else ["temperature spread"]))
-    extra = sorted(set(spreads) - {(corner, vdd) for corner in corners for vdd in SUPPLIES})
+            if (corner, vdd, NOMINAL_CODE) not in spreads:
+                raise CrossingError(f"{corner} {vdd} V: no temp run at code {NOMINAL_CODE}")
+            by_code = {code: spreads.get((corner, vdd, code)) for code in (NOMINAL_CODE, *END_CODES)}
+            misses = [f"code {code}" for code, spread in by_code.items() if spread is not None and spread > TEMP_SPREAD_MAX]
+            rows.append((corner, vdd, by_code, misses))
+    asked = {(corner, vdd) for corner in corners for vdd in SUPPLIES}
+    extra = sorted({(corner, vdd) for corner, vdd, _ in spreads} - asked)
     if extra:
         raise CrossingError(f"temp runs at crossings that were not asked for: {extra}")
     return rows
@@ -136,8 +144,9 @@ held to 45 to 55 % with 1.5 points to spare, swing to at least 90 % of vdd, the 
 phase margin (worst of codes 0, 8 and 15) to at least 45 degrees, and the start-up ratio
 (furthest from 1 of the 1 us and 1 ms ramps) to 0.95 to 1.05. Frequency and power are
 shown for reference, since their rows hold at typical only and trim takes up the corners.
-The second table gives the temperature spread from -40 to 125 C at code 8 at both ends of
-the supply, held to the stretch row's 8 %.
+The second table gives the temperature spread from -40 to 125 C at both ends of the supply,
+at code 8 and, where the configuration's rows ask for them, at codes 0 and 15, each held to
+8 %.
 
 """
 
@@ -176,11 +185,17 @@ def markdown(rows, command, simulated, layouts=(), temperature_rows=()):
     if layouts:
         lines[-1] += f" Extracted from the layout: {', '.join(layouts)}."
     if temperature_rows:
-        lines += ["", "| corner | vdd (V) | temperature spread (%) | misses |", "|---|---|---|---|"]
-        for corner, vdd, spread, misses in temperature_rows:
-            lines.append(f"| {corner} | {vdd:.2f} | {spread:.2f} | {', '.join(misses) or 'none'} |")
-        spreads = [row[2] for row in temperature_rows]
-        lines += ["", f"The temperature spread runs from {min(spreads):.2f} to {max(spreads):.2f} %."]
+        codes = (NOMINAL_CODE, *END_CODES)
+        lines += ["", "| corner | vdd (V) | " + " | ".join(f"spread at code {code} (%)" for code in codes) + " | misses |",
+                  "|---|---|" + "---|" * len(codes) + "---|"]
+        for corner, vdd, by_code, misses in temperature_rows:
+            cells = " | ".join("not run" if by_code[code] is None else f"{by_code[code]:.2f}" for code in codes)
+            lines.append(f"| {corner} | {vdd:.2f} | {cells} | {', '.join(misses) or 'none'} |")
+        nominal = [row[2][NOMINAL_CODE] for row in temperature_rows]
+        ends = [row[2][code] for row in temperature_rows for code in END_CODES if row[2][code] is not None]
+        lines += ["", f"The temperature spread at code {NOMINAL_CODE} runs from {min(nominal):.2f} to {max(nominal):.2f} %."]
+        if ends:
+            lines[-1] += f" At codes {END_CODES[0]} and {END_CODES[1]} it runs from {min(ends):.2f} to {max(ends):.2f} %."
     return HEADER + "\n".join(lines) + "\n"
 
 

@@ -10,8 +10,8 @@ and a symmetric OTA turns the small swing into a CMOS clock. A static 4-bit code
 all nine loads together. Each load has a PMOS in parallel, just above its threshold,
 whose gate line whirl_tempco holds at 0.9 of a diode's VSG. The device turns on harder as
 its threshold falls with temperature, which cancels the rise of the resistor and of the
-ring constant, and the diode's current comes from the tail mirror, so the device's share
-of the load follows the trim code.
+ring constant, and the diode's current comes from the tail mirror, so the device follows
+the trim code with no switches of its own.
 
 ```
  vdd ───────┬──────────────────┬───────────────────────────┬──────────────────────┐
@@ -40,31 +40,37 @@ of the load follows the trim code.
 ## Results
 
 whirl_core is drawn (`make layout`), and every figure below comes from its extracted
-netlist (capacitance only) with the bias, op-amp and converter as schematics. The table
-was made by one `signoff run signoff/whirl.toml -j 5`. The corners are tt (1.8 V,
-27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 125 C, res and cap low), sf and
-fs (1.8 V, 27 C). The frequency and power away from tt are the osc bench's own figures,
-shown for reference.
+netlist (capacitance only) with the bias, op-amp, converter and whirl_tempco as
+schematics. The table was made by one `signoff run signoff/whirl.toml`, which ended in
+SIGNOFF PASS. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff
+(1.98 V, 125 C, res and cap low), sf and fs (1.8 V, 27 C). The frequency and power away
+from tt are the osc bench's own figures, shown for reference.
 
 | figure | specification | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| frequency at code 8 (MHz) | 10.13 to 10.75 at tt | 10.464 | 8.566 | 12.775 | 10.491 | 10.437 |
-| supply spread, -40 C / 125 C (%) | at most 2 | 0.88 / 0.83 | 0.77 / 0.71 | 1.07 / 0.99 | 0.94 / 0.84 | 0.85 / 0.84 |
-| temperature spread (%) | at most 20 (stretch 8) | 13.1 | 13.0 | 12.9 | 13.0 | 13.1 |
-| error after trim (%) and code | at most 2 | 0.23 at 8 | 1.49 at 13 | 0.92 at 1 | 0.49 at 8 | 0.03 at 8 |
-| duty cycle (%) | 45 to 55 | 50.2 | 49.7 | 50.9 | 49.9 | 50.6 |
-| output swing (% of vdd) | at least 90 | 102.1 | 102.8 | 102.1 | 101.1 | 102.1 |
-| supply power (uW) | at most 350 at tt | 275.7 | 205.9 | 385.9 | 275.9 | 275.6 |
-| loop phase margin, worst of codes 0, 8, 15 (deg) | at least 45 | 70.0 | 66.1 | 77.7 | 69.7 | 70.4 |
+| frequency at code 8 (MHz) | 10.13 to 10.75 at tt | 10.337 | 8.317 | 13.894 | 10.315 | 10.368 |
+| supply spread, -40 C / 125 C (%) | at most 2 | 0.90 / 0.94 | 0.78 / 0.82 | 1.09 / 1.13 | 0.96 / 1.03 | 0.85 / 0.88 |
+| temperature spread at code 8 (%) | at most 20 (stretch 8) | 3.62 | 4.32 | 2.90 | 4.36 | 3.00 |
+| temperature spread at code 0 / 15 (%) | project row, at most 8 | 6.76 / 4.35 | 7.55 / 3.11 | 5.66 / 6.07 | 7.59 / 3.46 | 5.70 / 5.42 |
+| error after trim (%) and code | at most 2 | 0.99 at 8 | 1.36 at 13 | 1.30 at 1 | 1.20 at 8 | 0.69 at 8 |
+| duty cycle (%) | 45 to 55 | 50.2 | 49.8 | 50.7 | 50.0 | 50.5 |
+| output swing (% of vdd) | at least 90 | 102.0 | 102.5 | 102.1 | 101.9 | 102.2 |
+| supply power (uW) | at most 350 at tt | 298.2 | 215.9 | 447.2 | 297.1 | 299.5 |
+| loop phase margin, worst of codes 0, 8, 15 (deg) | at least 45 | 64.6 | 60.5 | 73.0 | 64.1 | 65.3 |
 | bias start-up ratio, 1 us and 1 ms ramps | 0.95 to 1.05 | 1.000 | 0.9997 | 1.000 | 1.000 | 1.000 |
-| model against the circuit (%) | at most 2 | 0.043 | 0.039 | 0.039 | 0.052 | 0.054 |
-| period-jitter estimate (ps) | none, an estimate | 26.5 | 31.7 | 23.0 | 26.5 | 26.5 |
+| model against the circuit (%) | at most 2 | 0.23 | 0.15 | 0.30 | 0.20 | 0.23 |
+| model at -40 and 125 C and codes 0 and 15, worst (%) | project row, at most 2 | 0.33 | 0.25 | 0.55 | 0.32 | 0.35 |
+| period-jitter estimate (ps) | none, an estimate | 26.2 | 32.2 | 20.6 | 26.3 | 26.1 |
 
-Under mismatch at tt (30 fixed-seed samples, same run) the frequency sigma is 0.31 % of
-the mean, against the specification's 1 %, and the duty cycle runs from 48.99 to 51.24 %
-(the project's row `duty_mismatch`, 45 to 55 %). The trim search runs at 1.8 V and 27 C at
-each corner, so its column shows the process and the passives alone. The temperature
-spread misses only the stretch goal of 8 %.
+Under mismatch at tt (30 fixed-seed samples, same run) the frequency sigma is 0.45 % of
+the mean, against the specification's 1 %, and the duty cycle runs from 48.65 to 52.17 %
+(the project's row `duty_mismatch`, 45 to 55 %). At tt and 125 C the clock runs at
+10.329 MHz (the project's row `freq_hot`, held to the window of freq_typ). The trim search
+runs at 1.8 V and 27 C at each corner, so its column shows the process and the passives
+alone. Before compensation the temperature spread was 12.85 to 13.14 % at code 8. The
+compensation adds 22.5 uW at tt. whirl_tempco draws 4.9 uA (8.8 uW, from an operating
+point of the replica loop at tt), and the rest is the tail current that the compensating
+devices' share of each load adds.
 
 | drawn core | figure | run |
 |---|---|---|

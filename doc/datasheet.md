@@ -10,6 +10,18 @@ resistance and node capacitance instead of the supply. A converter follows the l
 stage's outputs, couples each through a MIM, compares them in a symmetric OTA and drives a
 CMOS clock. A static 4-bit code trims all nine loads together.
 
+The resistor rises with temperature and so does the ring constant k, which together slowed
+the clock by 13 % from -40 to 125 C. Each of the nine loads therefore has a PMOS in
+parallel, just above its threshold. whirl_tempco mirrors the tail current into a PMOS
+diode and holds the devices' gate line at 0.9 of the diode's VSG, so a tenth of the
+threshold stays in their overdrive and falls away as the threshold falls with temperature.
+Their conductance is 2.4 % of the resistor's at ss and -40 C, 7.6 % at tt and 27 C, and
+22 % at ff and 125 C (the model benches of the full run below). Since
+the diode's current is a copy of the tail current, which the replica loop sets in
+proportion to the load's conductance, the devices follow the trim code with no switches of
+their own (4.9 % of the resistor's conductance at code 0, 7.6 % at code 8 and 11.4 % at
+code 15, tt and 27 C), and the loop holds them over the supply.
+
 ```
  vdd ───────┬──────────────────┬───────────────────────────┬──────────────────────┐
             │                  │                           │                      │
@@ -18,17 +30,21 @@ CMOS clock. A static 4-bit code trims all nine loads together.
      │ beta mult. ├──┬─>│ two stages  │          │  whirl_ring        │ outn  │ OTA and    │
      │ start-up   │  │  └──▲──────▲───┘          │  whirl_replica     ├──────>│ buffer     │
      └────────────┘  │ inp │  inn │              └───┬───────────▲────┘       └───▲────────┘
-                     │     │      └── vref           │ rep       │ trim[3:0]      │ vbn
-                     │     └─────────────────────────┘                            │
+                     │     │      └── vref           │ rep   ▲   │ trim[3:0]      │ vbn
+                     │     └─────────────────────────┘       │ vcomp              │
+                     │                  vtail ┌──────────────┴─┐                  │
+                     │                  ─────>│ whirl_tempco   │                  │
+                     │                        └────────────────┘                  │
                      └────────────────────────────────────────────────────────────┘
 ```
 
 | block | function | state |
 |---|---|---|
-| whirl_core | ring of four stages, replica half-cell, trim inverters | drawn, checked by `signoff run signoff/core.toml` |
+| whirl_core | ring of four stages, replica half-cell, trim inverters, a compensating PMOS beside each load | drawn, checked by `signoff run signoff/core.toml` |
 | whirl_bias | beta-multiplier bias with start-up | schematic |
 | whirl_opamp | two-stage Miller op-amp of the replica loop | schematic |
 | whirl_conv | followers, MIM coupling, symmetric OTA and buffer | schematic |
+| whirl_tempco | gate line of the compensating devices, from a mirror of the tail current | schematic |
 
 ## Pins
 
@@ -56,29 +72,42 @@ capacitors high), ff (1.98 V, 125 C, resistors and capacitors low), sf and fs (1
 
 ## Results
 
-Every figure in this table comes from one run, `signoff run signoff/whirl.toml -j 5`,
-on the extracted whirl_core (capacitance only) with the bias, op-amp and converter as
-schematics. The minimum and maximum are over the five corners, and the corner that gives
-each is in brackets. Rows that the specification sets at tt alone have one figure.
+Every figure in this table comes from one run, `signoff run signoff/whirl.toml`, which
+ended in SIGNOFF PASS, on the extracted whirl_core (capacitance only) with the bias,
+op-amp, converter and whirl_tempco as schematics. The minimum and maximum are over the
+five corners, and the corner that gives each is in brackets. Rows that the specification
+sets at tt alone have one figure.
 
 | row | specification | minimum | typical (tt) | maximum | status |
 |---|---|---|---|---|---|
-| frequency at code 8 (MHz) | 10.13 to 10.75 at tt | | 10.464 | | met |
-| supply spread at -40 C (%) | at most 2 | 0.77 (ss) | 0.88 | 1.07 (ff) | met |
-| supply spread at 125 C (%) | at most 2 | 0.71 (ss) | 0.83 | 0.99 (ff) | met |
-| temperature spread (%) | at most 20 | 12.85 (ff) | 13.08 | 13.14 (fs) | met |
-| temperature spread, stretch (%) | at most 8 | 12.85 (ff) | 13.08 | 13.14 (fs) | missed, stretch |
-| error after trim at 1.8 V, 27 C (%) | at most 2 | 0.03 (fs) | 0.23 | 1.49 (ss) | met |
-| frequency sigma over mean, 30 samples | at most 0.01 at tt | | 0.0031 | | met |
-| duty cycle (%) | 45 to 55 | 49.73 (ss) | 50.19 | 50.93 (ff) | met |
-| duty cycle over 30 samples at tt (%) | 45 to 55, project row | 48.99 | 50.06 (mean) | 51.24 | met |
-| supply power (uW) | at most 350 at tt | | 275.7 | | met |
-| output swing (% of vdd) | at least 90 | 101.08 (sf) | 102.05 | 102.82 (ss) | met |
-| loop phase margin, code 0 (deg) | at least 45 | 66.1 (ss) | 70.0 | 77.7 (ff) | met |
-| loop phase margin, code 8 (deg) | at least 45 | 71.8 (ss) | 75.3 | 82.1 (ff) | met |
-| loop phase margin, code 15 (deg) | at least 45 | 76.3 (ss) | 79.4 | 85.1 (ff) | met |
+| frequency at code 8 (MHz) | 10.13 to 10.75 at tt | | 10.337 | | met |
+| supply spread at -40 C (%) | at most 2 | 0.78 (ss) | 0.90 | 1.09 (ff) | met |
+| supply spread at 125 C (%) | at most 2 | 0.82 (ss) | 0.94 | 1.13 (ff) | met |
+| temperature spread (%) | at most 20 | 2.90 (ff) | 3.62 | 4.36 (sf) | met |
+| temperature spread, stretch (%) | at most 8 | 2.90 (ff) | 3.62 | 4.36 (sf) | met |
+| temperature spread at code 0 (%) | at most 8, project row | 5.66 (ff) | 6.76 | 7.59 (sf) | met |
+| temperature spread at code 15 (%) | at most 8, project row | 3.11 (ss) | 4.35 | 6.07 (ff) | met |
+| error after trim at 1.8 V, 27 C (%) | at most 2 | 0.69 (fs) | 0.99 | 1.36 (ss) | met |
+| frequency sigma over mean, 30 samples | at most 0.01 at tt | | 0.0045 | | met |
+| duty cycle (%) | 45 to 55 | 49.75 (ss) | 50.16 | 50.72 (ff) | met |
+| duty cycle over 30 samples at tt (%) | 45 to 55, project row | 48.65 | | 52.17 | met |
+| supply power (uW) | at most 350 at tt | | 298.2 | | met |
+| frequency at 125 C, code 8, 1.8 V (MHz) | 10.13 to 10.75 at tt, project row | | 10.329 | | met |
+| output swing (% of vdd) | at least 90 | 101.95 (sf) | 101.95 | 102.47 (ss) | met |
+| loop phase margin, code 0 (deg) | at least 45 | 60.5 (ss) | 64.6 | 73.0 (ff) | met |
+| loop phase margin, code 8 (deg) | at least 45 | 67.9 (ss) | 71.9 | 80.3 (ff) | met |
+| loop phase margin, code 15 (deg) | at least 45 | 74.1 (ss) | 78.4 | 87.2 (ff) | met |
 | bias start-up ratio, 1 us and 1 ms ramps | 0.95 to 1.05 | 0.9997 (ss) | 1.000 | 1.000 (ff) | met |
-| model against the circuit (%) | at most 2 | 0.039 (ff) | 0.043 | 0.054 (fs) | met |
+| model against the circuit (%) | at most 2 | 0.15 (ss) | 0.23 | 0.30 (ff) | met |
+| model at -40 and 125 C and codes 0 and 15, worst (%) | at most 2, project row | 0.25 (ss) | 0.33 | 0.55 (ff) | met |
+
+Before compensation the same rows read 12.85 to 13.14 % for the temperature spread,
+275.7 uW at tt, 66.1 degrees for the worst phase margin and 0.31 % for the frequency sigma.
+The compensation adds 22.5 uW at tt. whirl_tempco draws 4.9 uA of it (an operating point
+of the replica loop at tt), and the rest is the tail current that the devices' share of
+each load adds. The worst phase margin fell by 5.6 degrees, at ss and code 0. The
+frequency sigma rose from 0.31 to 0.45 %, and the model's mismatch term, which counts the
+resistors and the MIMs alone, leaves the devices' threshold mismatch out.
 
 The same run gives these figures of the osc and trim benches at each corner. The
 specification holds frequency and power at tt only, and the trim takes up the other
@@ -86,11 +115,11 @@ corners.
 
 | corner | frequency at code 8 (MHz) | power (uW) | untrimmed (%) | trim code |
 |---|---|---|---|---|
-| tt | 10.464 | 275.7 | +0.23 | 8 |
-| ss | 8.566 | 205.9 | -21.33 | 13 |
-| ff | 12.775 | 385.9 | +32.53 | 1 |
-| sf | 10.491 | 275.9 | +0.49 | 8 |
-| fs | 10.437 | 275.6 | -0.03 | 8 |
+| tt | 10.337 | 298.2 | -0.99 | 8 |
+| ss | 8.317 | 215.9 | -22.36 | 13 |
+| ff | 13.894 | 447.2 | +31.09 | 1 |
+| sf | 10.315 | 297.1 | -1.20 | 8 |
+| fs | 10.368 | 299.5 | -0.69 | 8 |
 
 The osc bench limits its time step to 1 ns. The wake bench below, at 0.2 ns, settles at
 10.489 MHz at tt, so the osc bench reads the clock about 0.24 % slow.
@@ -137,39 +166,63 @@ at code 8 on the extracted core.
 
 ## Frequency model
 
-`whirl/model.py` gives f = 1 / (2 N k R_L C_N) with N = 4. The model bench of the run above
-(`benches/model.py`) fits it at each corner from block runs at that corner and temperature
-and runs the whole IP once to compare.
+`whirl/model.py` gives f = 1 / (2 N k(code, T) R_eff(code, T) C_N) with N = 4, where the
+load is the resistor and the compensating device in parallel.
+
+| term | equation |
+|---|---|
+| load | R_eff = 1 / (1 / R_L + G_comp) |
+| resistor | R_L(code, T) = R_L(code, 27) (1 + tc1 dT + tc2 dT^2), tc1 and tc2 for each code |
+| compensating device | G_comp(code, T) = G_comp(code, 27) (1 + g1 dT + g2 dT^2), g1 and g2 for each code |
+| ring constant | k(code, T) = k(8, 27) (1 + k1 dT + k2 dT^2) kappa(code), kappa quadratic through codes 0, 8 and 15 |
+| supply | R_eff and k at 1.62 and 1.98 V over their values at the corner's supply, interpolated |
+| mismatch | the kit's Pelgrom coefficients of res_high_po (body and heads) and cap_mim_m3_1 |
+
+Here dT = T - 27 C, and every temperature curve goes through block runs at -40, 27 and
+125 C. The model bench of the run above (`benches/model.py`) makes those runs at each
+corner and then simulates the whole IP at five points itself.
 
 | parameter | block run |
 |---|---|
-| R_L at every code, at -40, 27 and 125 C, and at 1.62, 1.8 and 1.98 V | the extracted replica load with the tails off and rep held at the replica's swing |
-| tc1, tc2 | a quadratic through the code-8 load at the three temperatures |
+| swing, vtail and vcomp | operating points of the bias, op-amp, replica and whirl_tempco, extracted and schematic, at every code and the three temperatures, and at code 8 at the other two supplies |
+| R_L and G_comp | the extracted replica load with the tails off, rep held at the loop's swing and vcomp from a whirl_tempco on a copy of the loop's vtail; a second core with vcomp on vdd gives R_L alone |
 | C_N | mean of the eight ring nodes of the extracted core, from an AC run with the tails off |
-| swing and tail gate | operating point of the bias, op-amp and replica, extracted and schematic |
-| k | the period of four schematic stages at their own replica's tail gate, over 2 N R_L C_N of the same stages |
-| mismatch term | the kit's Pelgrom coefficients of res_high_po (body and heads) and cap_mim_m3_1 |
+| k | the period of four schematic stages at their own replica's bias, over 2 N R_eff C_N of the same stages, at code 8 at the three temperatures, at codes 0 and 15, and at the other two supplies |
 
-| corner | k | R_L (kOhm) | C_N (fF) | model (MHz) | circuit (MHz) | error (%) |
+At 27 C and code 8 the run gave these parameters.
+
+| corner | k | k1 (1/C) | R_L (kOhm) | tc1 (1/C) | G_comp (uS) | g1 (1/C) |
 |---|---|---|---|---|---|---|
-| tt | 0.6205 | 19.980 | 963.1 | 10.469 | 10.464 | 0.043 |
-| ss | 0.6146 | 21.970 | 1080.3 | 8.569 | 8.566 | 0.039 |
-| ff | 0.6310 | 18.175 | 852.8 | 12.780 | 12.775 | 0.039 |
-| sf | 0.6188 | 19.991 | 962.7 | 10.496 | 10.491 | 0.052 |
-| fs | 0.6221 | 19.971 | 963.5 | 10.442 | 10.437 | 0.054 |
+| tt | 0.594 | 6.46e-4 | 19.98 | 4.78e-4 | 3.80 | 1.17e-2 |
+| ss | 0.609 | 6.28e-4 | 22.57 | 4.76e-4 | 3.00 | 1.19e-2 |
+| ff | 0.576 | 6.54e-4 | 17.19 | 4.78e-4 | 4.95 | 1.15e-2 |
+| sf | 0.591 | 6.43e-4 | 19.99 | 4.77e-4 | 3.46 | 1.18e-2 |
+| fs | 0.597 | 6.45e-4 | 19.97 | 4.79e-4 | 4.18 | 1.16e-2 |
 
-k is measured at each corner's own supply and temperature, so the model's temperature term
-covers the load alone. The code-8 load rises 8.5 % from -40 to 125 C at tt. k at 1.8 V and
-27 C with typical passives runs from 0.6128 (ff) to 0.6267 (ss) in the residual run, and
-the ff corner's k rises from 0.6149 at 1.8 V and 27 C to 0.6310 at 1.98 V and 125 C.
-The mismatch term from the loads and capacitors alone is 0.087 % of f, against the 0.31 %
-of the 30-sample run. The pair and tail mismatch, which the term leaves out, carry the
-rest.
+k, the resistor and the device's conductance all rise with temperature. The device's rises
+about 25 times faster than the resistor's, and its share of the load goes from 2.4 % at
+ss and -40 C to 22 % at ff and 125 C, which cancels the rise of k and R_L.
+
+The bench compares the model with the whole IP at the corner's own conditions (row
+model_agreement) and at -40 and 125 C at 1.8 V and code 8 and at codes 0 and 15 (project
+row model_temperature).
+
+| corner | model (MHz) | circuit (MHz) | error (%) | worst of the four other points (%) |
+|---|---|---|---|---|
+| tt | 10.360 | 10.337 | 0.23 | 0.33 |
+| ss | 8.330 | 8.317 | 0.15 | 0.25 |
+| ff | 13.936 | 13.894 | 0.30 | 0.55 (-40 C) |
+| sf | 10.336 | 10.315 | 0.20 | 0.32 |
+| fs | 10.392 | 10.368 | 0.23 | 0.35 |
+
+The mismatch term from the loads and capacitors alone is 0.087 % of f, against the 0.45 %
+of the 30-sample run. The pair, tail and compensating-device mismatch, which the term
+leaves out, carry the rest.
 
 The model leaves out the converter's input capacitance, about 2 fF a follower by the
-converter's sizing note. A
-planted fault (`tests/faults/large_follower.patch`) draws the followers 20 by 4 um, and
-model_agreement then fails at every corner with 3.0 to 3.3 %.
+converter's sizing note. A planted fault (`tests/faults/large_follower.patch`) draws the
+followers 20 by 4 um, and model_agreement then fails at every corner (the faults check of
+the run above).
 
 ## Trim residual between the corners
 
@@ -201,11 +254,11 @@ document "Period-jitter estimate" gives the method.
 
 | corner | period-jitter estimate (ps) |
 |---|---|
-| tt | 26.5 |
-| ss | 31.7 |
-| ff | 23.0 |
-| sf | 26.5 |
-| fs | 26.5 |
+| tt | 26.2 |
+| ss | 32.2 |
+| ff | 20.6 |
+| sf | 26.3 |
+| fs | 26.1 |
 
 The estimate assumes the crossings of a period are independent, that noise below the
 clock frequency moves whole periods and drops out, and that the balanced stage's noise
@@ -218,24 +271,27 @@ near 1.8 at tt. Flicker noise is in the estimate's band but not in the transient
 
 | block | area (um2) | source |
 |---|---|---|
-| whirl_core, drawn | 19049 | `signoff run signoff/core.toml`, whirl_core.area_um2 |
-| whirl_bias | 1100, estimate | `python sizing/area_estimate.py` |
-| whirl_opamp | 1900, estimate | `python sizing/area_estimate.py` |
-| whirl_conv | 3400, estimate | `python sizing/area_estimate.py` |
-| whole IP | 25400, estimate | sum |
+| whirl_core, drawn | 20219 | `signoff run signoff/core.toml`, whirl_core.area_um2 |
+| whirl_bias | 1085, estimate | `python sizing/area_estimate.py` |
+| whirl_opamp | 1811, estimate | `python sizing/area_estimate.py` |
+| whirl_conv | 3280, estimate | `python sizing/area_estimate.py` |
+| whirl_tempco | 1533, estimate | `python sizing/area_estimate.py` |
+| whole IP | 27928, estimate | sum |
 
 The estimate scales each undrawn block's device footprint by the drawn core's density,
-2.56 times its own footprint.
+2.50 times its own footprint. whirl_tempco's two resistors of 0.35 um width make most of
+its footprint.
 
 ## Not met and not run
 
-The stretch row holds the temperature spread to 8 % and the IP reaches 12.85 to 13.14 %.
-The load's positive temperature coefficient gives 8.5 % alone at tt. k rises with
-temperature too (at ff, 0.6149 at 27 C and 0.6310 at 125 C in the model benches), which
-adds about 4.6 points. Meeting 8 % would take a load or a tail current with an
-opposite temperature term, which is not designed.
+The plan aims at a temperature spread of at most 4 % at every corner. The run above gives
+4.32 % at ss and 4.36 % at sf at code 8, which meets the stretch row's 8 % but not the
+aim, and the pending list carries it. The note "Temperature compensation, the attempts"
+records the five designs that were simulated.
 
 The start-up, supply-step and jitter transient runs were made at tt only. The jitter
-estimate was made at every corner but not checked by a transient away from tt. The
-bias, op-amp and converter are not drawn, so their area is an estimate and their wiring
-is the schematic's estimate.
+estimate was made at every corner but not checked by a transient away from tt. The bias,
+op-amp, converter and whirl_tempco are not drawn, so their area is an estimate and their
+wiring is the schematic's estimate. The crossing table has no mismatch, and the 200-sample
+duty records of the document "Converter duty under mismatch" were made before the
+compensation.

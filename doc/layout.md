@@ -47,7 +47,7 @@ at its lower left corner, the gate lines join on met2 at the first active column
 | loads | Eleven columns, ordered dummy 1p 2p 3p 4p rep 4n 3n 2n 1n dummy, so each stage's two loads mirror about the replica's load. One row for each segment, every strip 1.41 um wide. The dummy columns have every head on vdd. |
 | input pairs | Each stage is one diffusion in ABBA order with two fingers of 3 um for each 6 um device, the drains of A outermost. The replica's device is two fingers of 3 um with its tail in the middle. A dummy device with every terminal on vss ends the row at each side. |
 | tails | One diffusion for all five tails in the pair row's order, each tail two fingers of 4 um at 2 um length, with a dummy gate on vss at each end. The gates share one poly bar on vtail. |
-| node capacitors | Eight 21.4 x 21.4 um MIMs over one met3 plate on vdd for each column. Row k holds the two nodes of stage k. |
+| node capacitors | Eight 21.5 x 21.5 um MIMs over one met3 plate on vdd for each column. Row k holds the two nodes of stage k. |
 | trim switches | Each bit is one row, so all nine loads see the same switch in the same place. Bit 3 is two rows of two 6 um fingers. |
 | compensation devices | One row for each finger of `xcomp`, now two rows of 16.5 um fingers at 1 um length. Each finger stands under its load's column in the same orientation, so each load's device has the same neighbours and the same wiring. Each finger has a source and a drain of its own, 0.29 um wide. The dummy columns end every row with a dummy finger whose gate, drain and source are on vdd. |
 
@@ -66,35 +66,38 @@ neighbours.
 ## Results
 
 Every figure below comes from `signoff run signoff/core.toml` at tt (1.8 V, 27 C) on the
-layout with the compensation devices at w=33 l=1 nf=2, unless its row names another run.
+layout with the compensation devices at w=33 l=1 nf=2 and the 21.5 um node MIM, unless its
+row names another run.
 
 | check | result |
 |---|---|
 | drc, Magic full rules and the KLayout deck | no errors |
 | lvs | the circuits match uniquely, 143 devices and 11 ports (131 devices on each side in netgen) |
-| pex | netlist written, 950.5 fF of wiring capacitance (whirl_core.wiring_fF) |
-| area (whirl_core.area_um2) | 20176 um2 |
-| freq_typ on the extracted core | 10.4273 MHz, against 10.1268 to 10.7532 |
+| pex | netlist written, 951.0 fF of wiring capacitance (whirl_core.wiring_fF) |
+| area (whirl_core.area_um2) | 20219 um2 |
+| freq_typ on the extracted core | 10.3369 MHz, against 10.1268 to 10.7532 |
 | fault layout_missing_via | caught by lvs |
-| frequency with the schematic core and no wire loads, `signoff sim signoff/core.toml osc --corner tt --schematic --samples 0` | 10.696 MHz |
+| frequency with the schematic core and no wire loads, `signoff sim signoff/core.toml osc --corner tt --schematic --samples 0` | 10.604 MHz |
 
-`signoff/whirl.toml` was not run on this layout, so the frequency and duty of the whole IP
-with the drawn compensation devices are not given here.
+`signoff run signoff/whirl.toml` simulates this layout in every locked row, and its
+figures are in the README.
 
 The extracted wiring puts 21 to 28 fF on each ring node and 16 fF on rep, from `signoff
-extract signoff/core.toml whirl_core`. The compensation devices add 7.7 to 8.2 fF of it to
+extract signoff/core.toml whirl_core` with the 21.4 um MIM, before the last 0.1 um. The compensation devices add 7.7 to 8.2 fF of it to
 every load's node, most of it to vdd and 1.9 to 3.0 fF to vcomp, since each drain
 strip runs beside its gate and beside the sources of its own and the next column. About 40 %
 of a ring node's wiring couples to the nodes of the previous and the next stage, which swing
 45 degrees away, and under 15 % to the other ring nodes.
 
-The extracted core runs 2.5 % below the schematic core. The gap read 1.9 % before the
-compensation devices were drawn, when it was the wiring alone, and 2.8 % while the schematic
+The extracted core runs 2.5 % below the schematic core (10.3369 against 10.604 MHz). The
+gap read 1.9 % before the compensation devices were drawn, when it was the wiring alone, and 2.8 % while the schematic
 wrote each pair and tail device as one transistor, where the rest was the kit's width bins,
 as the note "Model fast at the fast corner" explains. The resistor model plays no part in
 it. Magic writes each drawn strip as res_high_po_1p41, and the five strips of one load at
 code 8 read 19.85 kOhm in that model and in the generic res_high_po alike (a one-off
 operating point at tt and 27 C with 1 V across each chain, whose deck is not kept).
 
-The node MIM is 21.4 um, cut from 21.7 um to make room for the drawn wiring. Only the
-extracted core is signed, and `signoff/whirl.toml` simulates it in every locked row.
+The node MIM is 21.5 um. It was cut from 21.7 to 21.4 um to make room for the drawn
+wiring, and set to 21.5 um with the compensation, which had moved the slow corner out of
+its trim step (2.24 % at code 13 with 21.4 um). Only the extracted core is signed, and
+`signoff/whirl.toml` simulates it in every locked row.
