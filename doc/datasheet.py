@@ -280,12 +280,12 @@ def supply_sweeps(spec):
     return np.array(post.SUPPLY_POINTS), sweeps
 
 
-def temp_sweeps(spec, bench="temp"):
+def temp_sweeps(spec, bench="temp", folder=NOMINAL_FOLDER):
     """Frequency against temperature at 1.8 V, by corner."""
     names = [f"freq_{post._point_name(celsius, 'p')}c_mhz" for celsius in TEMPS]
     sweeps = {}
     for corner in CORNERS:
-        path = spec / bench / NOMINAL_FOLDER.format(corner=corner) / "post.log"
+        path = spec / bench / folder.format(corner=corner) / "post.log"
         figures = read_figures(path, names)
         sweeps[corner] = np.array([figures[name] for name in names])
     return np.array(TEMPS), sweeps
@@ -481,7 +481,8 @@ def main(arguments=None):
         celsius, temperature = temp_sweeps(spec)
         uncompensated = None
         if options.uncompensated.exists():
-            uncompensated = temp_sweeps(options.uncompensated / "spec", "temp_off")[1]
+            # signoff sim names the folder from its --at values, as the residual run's are named
+            uncompensated = temp_sweeps(options.uncompensated / "spec", "temp_off", RESIDUAL_FOLDER)[1]
         frequency, duty = mismatch_samples(spec, sample_numbers(entries, values))
         residual_spec = None
         if options.residual is not None:

@@ -379,7 +379,7 @@ def residual_run(folder, broken=None):
 def test_script_draws_the_model_from_the_residual_run(tmp_path, capsys):
     run = made_up_run(tmp_path / "run")
     residual = residual_run(tmp_path / "residual")
-    status = datasheet.main([str(run), "--benches", str(tmp_path / "no_benches"), "--residual", str(residual), "--out", str(tmp_path / "png")])
+    status = datasheet.main([str(run), "--benches", str(tmp_path / "no_benches"), "--uncompensated", str(tmp_path / "no_uncompensated"), "--residual", str(residual), "--out", str(tmp_path / "png")])
     assert status == 0
     assert "Model curves: tt, ss, ff." in capsys.readouterr().out
 
@@ -387,7 +387,7 @@ def test_script_draws_the_model_from_the_residual_run(tmp_path, capsys):
 def test_script_fails_on_an_unreadable_model(tmp_path, capsys):
     run = made_up_run(tmp_path / "run")
     residual = residual_run(tmp_path / "residual", broken="ss")
-    status = datasheet.main([str(run), "--benches", str(tmp_path / "no_benches"), "--residual", str(residual), "--out", str(tmp_path / "png")])
+    status = datasheet.main([str(run), "--benches", str(tmp_path / "no_benches"), "--uncompensated", str(tmp_path / "no_uncompensated"), "--residual", str(residual), "--out", str(tmp_path / "png")])
     assert status == 1
     assert not (tmp_path / "png").exists()
     assert re.search(r"ss_temp_27\.0_vdd_1\.8/model_codes\.txt: the last line has no end", capsys.readouterr().err)
@@ -395,7 +395,7 @@ def test_script_fails_on_an_unreadable_model(tmp_path, capsys):
 
 def test_script_fails_without_a_named_residual_run(tmp_path, capsys):
     run = made_up_run(tmp_path / "run")
-    status = datasheet.main([str(run), "--benches", str(tmp_path / "no_benches"), "--residual", str(tmp_path / "none"), "--out", str(tmp_path / "png")])
+    status = datasheet.main([str(run), "--benches", str(tmp_path / "no_benches"), "--uncompensated", str(tmp_path / "no_uncompensated"), "--residual", str(tmp_path / "none"), "--out", str(tmp_path / "png")])
     assert status == 1
     assert "`make residual` makes it" in capsys.readouterr().err
 
@@ -494,7 +494,7 @@ def uncompensated_run(folder, skip=None):
             continue
         lines = [f"freq_{name}c_mhz = {11 + index - celsius / 50:.4f}" for name, celsius in
                  (("m40", -40), ("m10", -10), ("27", 27), ("60", 60), ("90", 90), ("125", 125))]
-        write(folder / "spec" / "temp_off" / f"{corner}_temp_27_vdd_1.8" / "post.log",
+        write(folder / "spec" / "temp_off" / f"{corner}_temp_27.0_vdd_1.8" / "post.log",
               "spread_pct = 26\n" + "\n".join(lines) + "\n")
     return folder
 
