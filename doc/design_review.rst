@@ -178,8 +178,9 @@ found four faults that the drawn core would have frozen in.
      - No change aimed at it. With the AC-coupled converter of finding 8 the short
        pulse is gone at tt. The first clock edge comes at 0.59 us and the first two
        periods are 97.4 and 94.3 ns against 95.6 ns settled. A clock-ready output or a
-       gated start is later work. The datasheet states the start-up time, 0.29 us after
-       the ramp at tt from the ``wake`` bench.
+       gated start is later work. The datasheet states the start-up time after the ramp
+       at tt from the ``wake`` bench, 0.29 us before the compensation and 0.37 us with
+       it.
      - The ``osc`` waveform after the ramp at tt, from ``signoff run
        signoff/whirl.toml``, read edge by edge.
 
@@ -215,7 +216,8 @@ the model's tt parameters against the temp bench). It found five faults.
        plan's aim of 4 % at code 8 is missed at ss (4.32 %) and sf (4.36 %).
      - Rows ``temp_spread_stretch`` (code 8) and ``temp_spread_codes`` (codes 0 and 15,
        project row, at most 8 %) at every corner, the fault
-       ``ring_compensation_open`` caught by the project row ``freq_hot``, and the
+       ``ring_compensation_open`` caught by the project row ``freq_hot`` (9.80 MHz at
+       tt and 125 C against at least 10.13 MHz), and the
        temperature spread at 1.62 and 1.98 V in the crossing table.
    * - 13
      - The model took k at each corner's own temperature only, and read -1.9 % and

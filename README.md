@@ -80,15 +80,19 @@ devices' share of each load adds.
 | drc (Magic and KLayout), lvs (netgen), pex | pass | `signoff run signoff/core.toml` |
 
 The [datasheet](doc/datasheet.md) gives every row with its minimum and maximum over the
-corners, the curves, the frequency model, the trim residual between the corners, the
-start-up and supply-step response, the period-jitter estimate and the area. More figures
-stand in doc/. "Converter duty under mismatch" has 200-sample records at tt on the
-schematic and on the extracted core (duty sigma 0.59 and 0.62 points). "Crossing runs" has
-osc, loop and startup at 24 crossings on the extracted core (`make crossings`). "Trim span
-of the load" has the step table over all sixteen codes. "Layout of whirl_core" gives the
-floorplan and the matching. "Period-jitter estimate" checks the estimate against a seeded
-transient. `signoff/pending` lists the two items still open, the stretch row of the
-temperature spread and the design review's trim-step aim.
+corners, the curves (the temperature curve with the compensation on and off), the
+frequency model, the trim residual between the corners, the start-up and supply-step
+response, the period-jitter estimate and the area. More figures stand in doc/. "Crossing
+runs" has osc, loop and startup at 24 crossings and the temperature spread of seven
+corners at 1.62 and 1.98 V, all on the extracted core (`make crossings`). "Temperature
+compensation, the attempts" records the five designs that were simulated. "Trim span of
+the load" has the step table over all sixteen codes. "Layout of whirl_core" gives the
+floorplan and the matching. "Converter duty under mismatch" has 200-sample records at tt
+made before the compensation (duty sigma 0.59 and 0.62 points on the schematic and the
+extracted core). "Period-jitter estimate" checks the estimate against a seeded transient.
+`signoff/pending` lists the items still open: the design review's trim-step aim, the
+plan's aim of 4 % for the temperature spread (missed at ss and sf), and one crossing where
+code 0 passes 8 %.
 
 ## Use
 

@@ -103,7 +103,10 @@ sets at tt alone have one figure.
 
 Before compensation the same rows read 12.85 to 13.14 % for the temperature spread,
 275.7 uW at tt, 66.1 degrees for the worst phase margin and 0.31 % for the frequency sigma.
-The compensation adds 22.5 uW at tt. whirl_tempco draws 4.9 uA of it (an operating point
+A planted fault (`tests/faults/ring_compensation_open.patch`) leaves out the via that joins
+each ring load's compensating device to its node, and the clock then runs at 9.80 MHz at tt
+and 125 C, which the project row freq_hot catches (the faults check of the same run). The
+compensation adds 22.5 uW at tt. whirl_tempco draws 4.9 uA of it (an operating point
 of the replica loop at tt), and the rest is the tail current that the devices' share of
 each load adds. The worst phase margin fell by 5.6 degrees, at ss and code 0. The
 frequency sigma rose from 0.31 to 0.45 %, and the model's mismatch term, which counts the
@@ -122,7 +125,7 @@ corners.
 | fs | 10.368 | 299.5 | -0.69 | 8 |
 
 The osc bench limits its time step to 1 ns. The wake bench below, at 0.2 ns, settles at
-10.489 MHz at tt, so the osc bench reads the clock about 0.24 % slow.
+10.364 MHz at tt, so the osc bench reads the clock about 0.26 % slow.
 
 ## Curves
 
@@ -132,7 +135,14 @@ from the extracted core with the other blocks as schematics.
 
 ![Frequency against supply at code 8, both temperature ends, five corners](datasheet_supply.png)
 
-![Frequency against temperature at code 8 and 1.8 V, five corners](datasheet_temperature.png)
+![Frequency against temperature at code 8 and 1.8 V, five corners, with the compensation on and off](datasheet_temperature.png)
+
+The temperature plot shows each corner against its own 27 C frequency. The solid lines are
+the temp bench of the run above. The dashed lines are the same IP with the compensating
+devices held off (vcomp on vdd), from `signoff sim sizing/datasheet.toml temp_off --corner
+tt,ss,ff,sf,fs --at vdd=1.8 --at temp=27 -j 5 --out build/datasheet_off`, which gives a
+spread of 12.97 to 13.25 % against the 12.85 to 13.14 % of the core before the devices
+were drawn.
 
 ![Frequency against trim code at 1.8 V and 27 C, the trim searches and the model](datasheet_trim.png)
 
@@ -156,13 +166,13 @@ at code 8 on the extracted core.
 
 | figure | tt |
 |---|---|
-| start-up time after a 0.5 us supply ramp, to the first period that stays within 1 % (us) | 0.29 |
-| largest period change after a 100 mV step up (%) | -3.51 |
+| start-up time after a 0.5 us supply ramp, to the first period that stays within 1 % (us) | 0.37 |
+| largest period change after a 100 mV step up (%) | -2.95 |
 | periods until within 0.5 % after the step up | 2 |
-| steady period shift after the step up (%) | -0.23 |
-| largest period change after the step back down (%) | +4.96 |
+| steady period shift after the step up (%) | -0.24 |
+| largest period change after the step back down (%) | +4.10 |
 | periods until within 0.5 % after the step down | 2 |
-| steady period shift after the step down (%) | +0.23 |
+| steady period shift after the step down (%) | +0.24 |
 
 ## Frequency model
 
@@ -221,25 +231,27 @@ leaves out, carry the rest.
 
 The model leaves out the converter's input capacitance, about 2 fF a follower by the
 converter's sizing note. A planted fault (`tests/faults/large_follower.patch`) draws the
-followers 20 by 4 um, and model_agreement then fails at every corner (the faults check of
-the run above).
+followers 20 by 4 um, and model_agreement then fails at every corner with 3.03 to 3.40 %
+(the faults check of the run above).
 
 ## Trim residual between the corners
 
 `make residual` runs the model bench at nine process corners at 1.8 V and 27 C, and
 `sizing/trim_residual.py` interpolates k, R_L and C_N between them and picks the best code
 at every point. Its record is the document "Trim residual between the corners". The model
-agreed with the whole IP within 0.22 % at all nine.
+agreed with the whole IP within 0.12 to 0.43 % at the nine corners' own conditions, and
+within 0.60 % at the four further points of each.
 
 | case | residual after trim |
 |---|---|
-| the five signoff corners, trim bench of the run above | 0.03 to 1.49 % |
-| nine corners of the residual run, model | -2.69 to +2.75 % |
-| worst between the corners, model | +3.10 % at code 13, resistors and capacitors high |
+| the five signoff corners, trim bench of the run above | 0.69 to 1.36 % |
+| nine corners of the residual run, model | -2.19 to +2.91 % |
+| worst between the corners, model | -3.22 % at code 12, resistors and capacitors high |
 
-A die between the corners can therefore stay up to 3.1 % off after trim. The trim code's
-steps are equal in ohms and reach 5.9 % between codes 12 and 13, where the slow passives
-land. The design review's aim of about 2 % is not met, and the pending list carries it.
+A die between the corners can therefore stay up to 3.2 % off after trim (3.1 % before the
+compensation). The trim code's steps are equal in ohms and reach 6.2 % between codes 12
+and 13, where the slow passives land. The design review's aim of about 2 % is not met, and
+the pending list carries it.
 
 ## Period jitter, an estimate
 

@@ -62,7 +62,10 @@ point of whirl_bias, whirl_opamp and whirl_replica with vref at vdd - swing. `--
 
 All runs are at tt, 1.8 V and 27 C, code 8, swing 0.4 V, on the schematic stage with its
 pair and tail written as the drawn fingers. The header is the one that
-`signoff sim signoff/whirl.toml model --corner tt` wrote for the model bench.
+`signoff sim signoff/whirl.toml model --corner tt` wrote for the model bench. The figures
+of this section and of the transient check were made before the temperature compensation
+and were not run again. The compensating devices now sit on every node, and the model
+bench's estimate with them is in the datasheet.
 
 | figure | value | deck |
 |---|---|---|
@@ -94,7 +97,8 @@ each output at 10.44 MHz. The measured column is the estimate that
 slew. The schematic ring's outputs do not reach the full 0.4 V in a half period, so its
 slew is lower than the rough figure and its estimate higher. The model bench of
 `signoff run signoff/whirl.toml` makes the same estimate at every corner with the slew of
-its own schematic ring, 26.5 ps at tt (the datasheet lists all five).
+its own schematic ring, 26.5 ps at tt before the compensation and 26.2 ps with it (the
+datasheet lists all five).
 
 ## Transient check
 
