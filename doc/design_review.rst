@@ -165,9 +165,10 @@ found four faults that the drawn core would have frozen in.
        1.75 on the earlier schematic), so the span is not wider than needed. A refit with a
        3.6 % unit left ff 4.66 % fast and was dropped. The 4.45 % unit stays, and the
        largest step is 6.77 % (5.87 % between the corners, a bound of 2.94 %). The
-       model's sweep between the corners finds a worst residual of 3.10 %. Both stay
-       open in the pending list, out of reach after three attempts with equal steps in
-       ohms.
+       model's sweep between the corners finds a worst residual of 3.10 %. With the
+       temperature compensation of finding 12 they are 7.30 % (6.24 %) and 3.22 %. Both
+       stay open in the pending list, out of reach after three attempts with equal steps
+       in ohms.
      - Step table over sixteen codes on the extracted core and the row
        ``trimmed_error`` at five corners, both in "Trim span of the load", and the
        model's sweep of the residual (``make residual``).
