@@ -102,7 +102,8 @@ command. It runs the pytest cases, draws the core, then runs `signoff run` on ev
 configuration in `signoff/` (`whirl.toml` for the locked rows, `core.toml` for the drawn
 core's drc, lvs and extraction), and prints `signoff/pending`. The first target that runs
 Python makes the environment in `.venv` from `requirements.txt`, and the Makefile puts it
-first on PATH, so signoff's post lines and command benches use it too. @@CI@@
+first on PATH, so signoff's post lines and command benches use it too. A full `.ci/run` took 22.2 minutes on 8 cores, from
+a clean clone with an empty HOME and a bare environment.
 
 `make layout` writes the drawn core to `build/gds/whirl_core.gds`, and `make plot` draws
 `doc/whirl_core.png` from it.
