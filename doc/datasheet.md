@@ -106,8 +106,8 @@ Before compensation the same rows read 12.85 to 13.14 % for the temperature spre
 A planted fault (`tests/faults/ring_compensation_open.patch`) leaves out the via that joins
 each ring load's compensating device to its node, and the clock then runs at 9.80 MHz at tt
 and 125 C, which the project row freq_hot catches (the faults check of the same run). The
-compensation adds 22.5 uW at tt. whirl_tempco draws 4.9 uA of it (an operating point
-of the replica loop at tt), and the rest is the tail current that the devices' share of
+compensation adds 22.5 uW at tt. whirl_tempco draws 4.9 uA of it (a one-off operating
+point of the schematic replica loop at tt, whose deck is not kept), and the rest is the tail current that the devices' share of
 each load adds. The worst phase margin fell by 5.6 degrees, at ss and code 0. The
 frequency sigma rose from 0.31 to 0.45 %, and the model's mismatch term, which counts the
 resistors and the MIMs alone, leaves the devices' threshold mismatch out.

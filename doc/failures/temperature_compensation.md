@@ -19,7 +19,7 @@ Each spread is the temp bench's peak-to-peak figure at 1.8 V on the schematic co
 
 | attempt | devices and bias | spread at code 8 (%) | code 0 (%) | code 15 (%) | why it fell short |
 |---|---|---|---|---|---|
-| 1 | device 6/1 um, diode 4/1 um, divider 0.8 of 400 kOhm, sink 5 uA | 12.76, 12.76, 12.51, 12.75, 12.76 | not run | not run | the devices sat 60 mV below threshold and carried 0.3 % of the load current |
+| 1 | device 6/1 um, diode 4/1 um, divider 0.8 of 400 kOhm, sink 5 uA | 12.76, 12.76, 12.51, 12.75, 12.76 | not run | not run | the devices sat 60 mV below threshold and carried 0.3 % of the load current (one-off operating points at tt, decks not kept) |
 | 2 | device 36/1 um in four fingers, diode 8/1 um, divider 0.9 of 430 kOhm, sink 5 uA | 2.50, 3.07, 3.53, 3.07, 3.20 | 5.27, 6.11, 4.47, 6.13, 4.55 | 8.11, 6.07, 10.68, 6.72, 9.71 | code 15 over-compensated at tt, ff and fs (see below) |
 | 3 | device 36/0.5 um, diode 32/0.5 um, divider 0.87 of 860 kOhm, sink 10 uA | 8.17, 8.29, 7.82, 8.89, 7.30 | 8.34, 8.47, 7.98, 9.08, 7.37 | 7.68, 7.80, 7.48, 8.05, 7.11 | weak inversion, so too little effect (see below) |
 | 4 | device 26/1 um in two fingers, diode 24/1 um, divider 0.9 of 860 kOhm, sink 10 uA | 5.38, 5.53, 4.97, 6.14, 4.56 | 6.17, 6.31, 5.78, 6.96, 5.26 | 3.95, 4.18, 3.56, 4.42, 3.34 | too weak at code 8, and 310.4 uW at tt, over the 30 uW that the compensation may add |
@@ -31,7 +31,8 @@ fingers on the device. At tt a 30 um device gave 4.58, 7.73 and 2.35 % at codes 
 
 ## Causes
 
-In attempt 2 the divider drew about half of the sink's 5 uA. The diode's share of the
+In attempt 2 the divider drew about half of the sink's 5 uA (2.5 of 4.9 uA in a one-off
+operating point of the schematic replica loop at tt, deck not kept). The diode's share of the
 sink therefore grew faster than the tail current with the code, and with it the
 compensating share of the load. At code 15 the clock rose with temperature by up to
 10.7 %. Attempt 3 moved everything into weak inversion, where the share no longer
