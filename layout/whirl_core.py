@@ -1,14 +1,11 @@
-import math
-import os
 import re
 import sys
 from pathlib import Path
 
-import gdstk
+from primitives import ENDCAP, GRID, SD, Drawing, snap, spread
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build/gds/whirl_core.gds"
-GRID = 0.005
 
 
 def load_segments():
@@ -91,148 +88,11 @@ CHANNEL = ["rep", "p1", "p2", "p3", "outp", "n1", "n2", "n3", "outn"]
 TRACK_PITCH = 1.6
 
 
-def tech_layers():
-    """GDS numbers of Magic's cifinput layers, read from the kit."""
-    tech = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.tech"
-    text = tech.read_text()
-    start = text.index("\ncifinput")
-    end = text.index("\n style  rdlimport", start) if "\n style  rdlimport" in text[start:] else len(text)
-    layers = {}
-    for name, layer, datatype in re.findall(r"^\s*calma\s+(\w+)\s+(\d+)\s+(\d+)", text[start:end], re.M):
-        layers.setdefault(name, (int(layer), int(datatype)))
-    return layers
-
-
-LAYERS = tech_layers()
-cell = gdstk.Cell("whirl_core")
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 4)
-
-
-def rect(layer, x0, y0, x1, y1):
-    number, datatype = LAYERS[layer]
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
-
-
-def square(layer, x, y, side):
-    rect(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
-
-
-def label(layer, text, x, y):
-    number, datatype = LAYERS[layer + "TXT"]
-    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=datatype))
-
-
-def spread(start, stop, size, pitch):
-    """Centres of as many cuts of one size as fit in [start, stop]."""
-    count = max(1, int(math.floor((stop - start - size) / pitch + 1e-6)) + 1)
-    first = snap((start + stop) / 2 - (count - 1) * pitch / 2)
-    return [snap(first + index * pitch) for index in range(count)]
-
-
-def hline(layer, x0, x1, y, width):
-    rect(layer, x0, y - width / 2, x1, y + width / 2)
-
-
-def vline(layer, x, y0, y1, width):
-    rect(layer, x - width / 2, y0, x + width / 2, y1)
-
-
-# Vias
-
-def mcon(x, y):
-    square("MCON", x, y, 0.17)
-    rect("LI", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    rect("MET1", x - 0.145, y - 0.115, x + 0.145, y + 0.115)
-
-
-def via1(x, y):
-    square("VIA1", x, y, 0.15)
-    rect("MET1", x - 0.13, y - 0.165, x + 0.13, y + 0.165)
-    rect("MET2", x - 0.13, y - 0.165, x + 0.13, y + 0.165)
-
-
-def via2(x, y):
-    square("VIA2", x, y, 0.2)
-    rect("MET2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
-    square("MET3", x, y, 0.5)
-
-
-def via3(x, y):
-    square("VIA3", x, y, 0.2)
-    rect("MET3", x - 0.19, y - 0.16, x + 0.19, y + 0.16)
-    square("MET4", x, y, 0.5)
-
-
-def gate_contact(x, y, li=True):
-    """Poly pad with one licon, and its li unless a line passes over it."""
-    square("POLY", x, y, 0.33)
-    square("CONT", x, y, 0.17)
-    square("NPC", x, y, 0.37)
-    if li:
-        rect("LI", x - 0.165, y - 0.085, x + 0.165, y + 0.085)
-
-
-# Devices
-
-SD = 0.33  # contacted source or drain, licon 0.08 from each side
-ENDCAP = 0.13
-
-
-def fingers(kind, x0, y0, width, nets, length=0.15):
-    """One diffusion with contacted regions for nets and gates between them.
-    Returns the x of each region's centre and each gate's (x0, x1)."""
-    count = len(nets)
-    x1 = x0 + count * SD + (count - 1) * length
-    rect("DIFF", x0, y0, x1, y0 + width)
-    rect("PSDM" if kind == "p" else "NSDM", x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + width + 0.125)
-    centres, gates = [], []
-    for index in range(count):
-        centre = snap(x0 + index * (SD + length) + SD / 2)
-        centres.append(centre)
-        cuts = spread(y0 + 0.06, y0 + width - 0.06, 0.17, 0.34)
-        for y in cuts:
-            square("CONT", centre, y, 0.17)
-        rect("LI", centre - 0.085, cuts[0] - 0.165, centre + 0.085, cuts[-1] + 0.165)
-        if index < count - 1:
-            gate = snap(x0 + (index + 1) * SD + index * length)
-            gates.append((gate, snap(gate + length)))
-            rect("POLY", gate, y0 - ENDCAP, gate + length, y0 + width + ENDCAP)
-    return centres, gates
-
-
-def region_metal(x, y0, y1):
-    """mcons along a contacted region from y0 to y1 and a met1 strip over them."""
-    cuts = spread(y0 + 0.2, y1 - 0.2, 0.17, 0.36)
-    for y in cuts:
-        square("MCON", x, y, 0.17)
-    rect("MET1", x - 0.115, cuts[0] - 0.145, x + 0.115, cuts[-1] + 0.145)
-    return cuts[0] - 0.145, cuts[-1] + 0.145
-
-
-def tap_strip(kind, x0, x1, y):
-    """A 0.33 um tap row under li and a met1 rail, centred on y."""
-    rect("TAP", x0, y - 0.165, x1, y + 0.165)
-    rect("NSDM" if kind == "n" else "PSDM", x0 - 0.125, y - 0.29, x1 + 0.125, y + 0.29)
-    rect("LI", x0, y - 0.085, x1, y + 0.085)
-    for x in spread(x0 + 0.12, x1 - 0.12, 0.17, 0.34):
-        square("CONT", x, y, 0.17)
-    for x in spread(x0 + 0.06, x1 - 0.06, 0.17, 0.36):
-        square("MCON", x, y, 0.17)
-    rect("MET1", x0, y - 0.165, x1, y + 0.165)
-
-
-def tap_column(x, y0, y1):
-    """A vertical p-tap under li, 0.26 um wide."""
-    rect("TAP", x - 0.13, y0, x + 0.13, y1)
-    rect("PSDM", x - 0.255, y0 - 0.125, x + 0.255, y1 + 0.125)
-    for y in spread(y0 + 0.12, y1 - 0.12, 0.17, 0.34):
-        square("CONT", x, y, 0.17)
-    rect("LI", x - 0.085, y0, x + 0.085, y1)
+drawing = Drawing("whirl_core")
+cell = drawing.cell
+rect, square, label, hline, vline = drawing.rect, drawing.square, drawing.label, drawing.hline, drawing.vline
+mcon, via1, via2, via3, gate_contact = drawing.mcon, drawing.via1, drawing.via2, drawing.via3, drawing.gate_contact
+fingers, region_metal, tap_strip, tap_column = drawing.fingers, drawing.region_metal, drawing.tap_strip, drawing.tap_column
 
 
 # Load array
@@ -769,10 +629,7 @@ def main():
         if net in ("outp", "outn", "rep"):
             label("MET3", net, min(xs), track_y[net])
 
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library("whirl_core", unit=1e-6, precision=1e-9)
-    library.add(cell)
-    library.write_gds(OUTPUT)
+    drawing.write(OUTPUT)
     print(f"{OUTPUT.relative_to(ROOT)}: {len(cell.polygons)} shapes")
 
 
