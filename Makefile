@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The EDA tools install under /usr/local/bin, which a bare environment leaves off PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH):/usr/local/bin
 
-.PHONY: osc check test signoff tables crossings residual layout plot datasheet clean
+.PHONY: osc check test signoff views tables crossings residual layout plot datasheet clean
 
 # Python environment, the first prerequisite of every target that runs Python
 $(VENV)/ready: requirements.txt
@@ -14,7 +14,7 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-osc: $(VENV)/ready build/gds/whirl_core.gds
+osc: $(VENV)/ready layout
 	signoff sim signoff/whirl.toml osc --corner tt --samples 0 --out build/osc
 
 check: test signoff
@@ -24,19 +24,44 @@ check: test signoff
 test: $(VENV)/ready
 	$(PYTHON) -m pytest tests -q
 
-# Every configuration is run whole, so one that fails does not hide the next.
-signoff: $(VENV)/ready build/gds/whirl_core.gds
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+# Every configuration is run whole, so one that fails does not hide the next. They run side
+# by side, each into its own log with its time, and the logs are printed when all are done.
+signoff: $(VENV)/ready layout
+	@mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); signoff run $$config; code=$$?; \
+	    echo "$$config took $$(( $$(date +%s) - start )) s"; exit $$code ) > build/logs/$$name.log 2>&1 & \
+	  echo $$! > build/logs/$$name.pid; \
+	done; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  wait $$(cat build/logs/$$name.pid) || status=1; \
+	  cat build/logs/$$name.log; \
 	done; exit $$status
 
-layout: build/gds/whirl_core.gds
+BLOCKS := whirl_bias whirl_opamp whirl_conv whirl_tempco whirl_core
+GDS := $(BLOCKS:%=build/gds/%.gds)
 
-build/gds/whirl_core.gds: $(VENV)/ready layout/whirl_core.py cells/whirl_load.spice cells/whirl_stage.spice
-	$(PYTHON) layout/whirl_core.py
+layout: $(GDS) build/gds/whirl_top.gds build/lef/whirl_top.lef
 
-plot: build/gds/whirl_core.gds
-	$(PYTHON) layout/plot_core.py
+build/gds/whirl_top.gds: $(GDS)
+
+build/lef/whirl_top.lef: $(VENV)/ready views/lef.py build/gds/whirl_top.gds
+	$(PYTHON) views/lef.py
+
+build/gds/%.gds: $(VENV)/ready layout/%.py layout/primitives.py cells/%.spice
+	$(PYTHON) layout/$*.py
+
+build/gds/whirl_core.gds: cells/whirl_load.spice cells/whirl_stage.spice
+
+plot: layout
+	$(PYTHON) layout/plot.py whirl_core whirl_top
+
+# Outside CI. The Verilog view's half periods, from the model bench at tt (1.8 V, 27 C) of the
+# last full run, which this target does not start.
+views: $(VENV)/ready
+	$(PYTHON) views/verilog.py
 
 tables: $(VENV)/ready
 	$(PYTHON) sizing/sweep_mos.py
@@ -48,7 +73,7 @@ tables: $(VENV)/ready
 JOBS ?= 6
 CROSSING_CORNERS := ss,ff,sf,fs,ss_rc_low,ff_rc_high
 TEMP_CORNERS := tt,ss,ff,sf,fs,ss_rc_low,ff_rc_high
-crossings: $(VENV)/ready build/gds/whirl_core.gds
+crossings: $(VENV)/ready $(GDS)
 	mkdir -p build
 	-signoff sim sizing/crossings.toml osc loop startup --corner $(CROSSING_CORNERS) \
 	  --at vdd=1.62,1.98 --at temp=-40,125 --samples 0 -j $(JOBS) --out build/crossings > build/crossings.log 2>&1
@@ -59,7 +84,7 @@ crossings: $(VENV)/ready build/gds/whirl_core.gds
 # Outside CI. The model bench at nine process corners, all at 1.8 V and 27 C, then the sweep
 # between them, written to doc/trim_residual.md.
 RESIDUAL_CORNERS := tt,ss,ff,tt_rc_low,tt_rc_high,ss_rc_typical,ss_rc_low,ff_rc_typical,ff_rc_high
-residual: $(VENV)/ready build/gds/whirl_core.gds
+residual: $(VENV)/ready $(GDS)
 	mkdir -p build
 	signoff sim sizing/residual.toml model --corner $(RESIDUAL_CORNERS) --at vdd=1.8 --at temp=27 \
 	  -j $(JOBS) --out build/residual > build/residual.log 2>&1

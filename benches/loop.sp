@@ -18,13 +18,6 @@ xtempco vdd 0 vtail vcomp whirl_tempco
 xconv vdd 0 outp outn vbn clk whirl_conv
 cclk clk 0 20f
 
-* wire loads of whirl_top between the blocks
-cwire_vbn vbn 0 20f
-cwire_rep rep 0 5f
-cwire_outp outp 0 5f
-cwire_outn outn 0 5f
-cwire_vcomp vcomp 0 10f
-
 .control
 set num_threads=1
 op

@@ -3,6 +3,9 @@ whirl-clock osc: whole IP after a supply ramp, clock into standard cells
 .include benches/sources.spice
 .include benches/clock_load.spice
 
+* KLU, the sparse solver, runs the extracted whole IP about a fifth faster
+.options klu
+
 xdut vdd 0 vref trim0 trim1 trim2 trim3 clk whirl_top
 
 .control

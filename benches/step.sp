@@ -35,6 +35,9 @@ rtrim1 trim_source1 trim1 1k
 rtrim2 trim_source2 trim2 1k
 rtrim3 trim_source3 trim3 1k
 
+* KLU, the sparse solver, runs the extracted whole IP about a fifth faster
+.options klu
+
 xdut vdd 0 vref trim0 trim1 trim2 trim3 clk whirl_top
 
 * A 1 ns time step spreads single periods by about 0.25 %, as much as the shift to

@@ -3,6 +3,9 @@ whirl-clock wake: clock start-up after the supply ramp, code 8
 .include benches/sources.spice
 .include benches/clock_load.spice
 
+* KLU, the sparse solver, runs the extracted whole IP about a fifth faster
+.options klu
+
 xdut vdd 0 vref trim0 trim1 trim2 trim3 clk whirl_top
 
 * A 1 ns time step spreads single periods by about 0.25 %, so the time step is held

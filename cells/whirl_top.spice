@@ -10,11 +10,4 @@ xopamp vdd vss rep vref vtail vbn whirl_opamp
 xcore vdd vss vtail trim0 trim1 trim2 trim3 rep outp outn vcomp whirl_core
 xtempco vdd vss vtail vcomp whirl_tempco
 xconv vdd vss outp outn vbn clk whirl_conv
-
-* estimated wire loads between blocks
-cwire_vbn vbn vss 20f
-cwire_rep rep vss 5f
-cwire_outp outp vss 5f
-cwire_outn outn vss 5f
-cwire_vcomp vcomp vss 10f
 .ends whirl_top

@@ -43,7 +43,8 @@ SAMPLE_FOLDER = re.compile(r"tt_sample_(\d+)")
 # Files of a run
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TRIM_COLUMNS = ("code", "freq_mhz")
-EXTRACTED_MARK = "* whirl_core, extracted by Magic"
+BLOCKS = ["whirl_bias", "whirl_opamp", "whirl_core", "whirl_conv", "whirl_tempco"]
+EXTRACTED_MARK = "* {cell}, extracted by Magic"
 
 # Lines of the files
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
@@ -243,9 +244,12 @@ def sample_numbers(entries, path="values.csv"):
 
 
 def core_of(cells):
-    """How the run simulated whirl_core, from the cells file that a bench ran."""
-    text = _text(cells)
-    return "extracted core" if EXTRACTED_MARK in text.splitlines() else "schematic core"
+    """How the run simulated the blocks, from the cells file that a bench ran."""
+    lines = _text(cells).splitlines()
+    extracted = [cell for cell in BLOCKS if EXTRACTED_MARK.format(cell=cell) in lines]
+    if extracted == BLOCKS:
+        return "every block extracted"
+    return "extracted core" if "whirl_core" in extracted else "schematic core"
 
 
 def run_name(folder):

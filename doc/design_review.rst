@@ -166,7 +166,8 @@ found four faults that the drawn core would have frozen in.
        3.6 % unit left ff 4.66 % fast and was dropped. The 4.45 % unit stays, and the
        largest step is 6.77 % (5.87 % between the corners, a bound of 2.94 %). The
        model's sweep between the corners finds a worst residual of 3.10 %. With the
-       temperature compensation of finding 12 they are 7.30 % (6.24 %) and 3.22 %. Both
+       temperature compensation of finding 12 they are 7.30 % (6.24 %) and 3.22 %, and
+       3.24 % with every block drawn and extracted. Both
        stay open in the pending list, out of reach after three attempts with equal steps
        in ohms.
      - Step table over sixteen codes on the extracted core and the row
@@ -255,9 +256,15 @@ the model's tt parameters against the temp bench). It found five faults.
        with estimated wire loads, the whole area is an estimate, and there is no LEF or
        behavioural view.
      - medium
-     - Not repaired here. The plan's section "The whole IP drawn" repairs it, and
-       whirl_tempco joins the blocks to be drawn.
-     - A configuration of kind analog for each drawn block and for whirl_top.
+     - Repaired. Every block is drawn by its own gdstk script and signed by its own
+       configuration of kind analog, and ``layout/whirl_top.py`` places and wires them.
+       ``signoff/whirl.toml`` simulates all five leaf cells extracted. ``views/lef.py``
+       writes the LEF, and ``views/whirl_top.v`` is the behavioural view, with its half
+       periods from the model bench at tt.
+     - ``signoff run`` of ``signoff/bias.toml``, ``opamp.toml``, ``conv.toml``,
+       ``tempco.toml`` and ``top.toml`` (drc, lvs, pex, one row each, the LEF check and
+       the fault top_missing_via), ``signoff run signoff/whirl.toml``, and
+       ``tests/test_views.py``, which simulates the view in Icarus at codes 0, 8 and 15.
 
 Review of the plan after the specification
 ------------------------------------------

@@ -1,3 +1,4 @@
+import sys
 from pathlib import Path
 
 import gdstk
@@ -9,8 +10,6 @@ from matplotlib.collections import PolyCollection
 from matplotlib.patches import Patch
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCE = ROOT / "build/gds/whirl_core.gds"
-OUTPUT = ROOT / "doc/whirl_core.png"
 
 # Drawn bottom to top: (name, GDS layer, datatype, colour, opacity)
 LAYERS = [
@@ -28,31 +27,33 @@ LAYERS = [
 ]
 
 
-def main():
-    library = gdstk.read_gds(SOURCE)
-    top = library.top_level()[0]
-    figure, axes = plt.subplots(figsize=(6.4, 9.6))
+def main(name):
+    source, output = ROOT / f"build/gds/{name}.gds", ROOT / f"doc/{name}.png"
+    top = gdstk.read_gds(source).top_level()[0]
+    (x0, y0), (x1, y1) = top.bounding_box()
+    height = 9.6
+    figure, axes = plt.subplots(figsize=(min(9.6, max(4.0, height * (x1 - x0) / (y1 - y0) + 1.6)), height))
     handles = []
-    for name, layer, datatype, colour, alpha in LAYERS:
+    for layer_name, layer, datatype, colour, alpha in LAYERS:
         shapes = [polygon.points for polygon in top.get_polygons(layer=layer, datatype=datatype)]
         if not shapes:
             continue
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
-        handles.append(Patch(facecolor=colour, alpha=alpha, label=name))
+        handles.append(Patch(facecolor=colour, alpha=alpha, label=layer_name))
 
-    (x0, y0), (x1, y1) = top.bounding_box()
     axes.set_xlim(x0 - 2, x1 + 2)
     axes.set_ylim(y0 - 2, y1 + 2)
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title("whirl_core")
+    axes.set_title(name)
     axes.legend(handles=handles, loc="upper right", fontsize=7, framealpha=0.9)
     figure.tight_layout()
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(OUTPUT, dpi=110)
-    print(f"{OUTPUT.relative_to(ROOT)}: {OUTPUT.stat().st_size // 1024} kB")
+    output.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output, dpi=110)
+    print(f"{output.relative_to(ROOT)}: {output.stat().st_size // 1024} kB")
 
 
 if __name__ == "__main__":
-    main()
+    for name in sys.argv[1:] or ["whirl_core"]:
+        main(name)

@@ -36,6 +36,14 @@ def spread(start, stop, size, pitch):
     return [snap(first + index * pitch) for index in range(count)]
 
 
+def instance(schematic, name):
+    """Numeric parameters of one instance line of a schematic's text, its comment left out."""
+    found = re.search(rf"^{name}\s+[^$\n]*", schematic, re.M)
+    if not found:
+        raise SystemExit(f"schematic: no instance {name}")
+    return {key: float(value) for key, value in re.findall(r"(\w+)=([\d.eE+-]+)", found.group(0))}
+
+
 class Drawing:
     """One flat cell and the shapes that every block draws with."""
 
@@ -153,3 +161,37 @@ class Drawing:
         library.add(self.cell, *self.cell.dependencies(True))
         library.write_gds(path)
         return path
+
+    def resistor_strip(self, x, bottom, width, length):
+        """A straight res_high_po strip centred on x: poly, POLYRES over the body, and one
+        2.0 um licon slot column a 0.71 um pitch in each 2.08 um head, under li. Returns the
+        y spans of its bottom and top heads."""
+        head = 2.08
+        top = bottom + length + 2 * head
+        self.rect("POLY", x - width / 2, bottom, x + width / 2, top)
+        self.rect("POLYRES", x - width / 2, bottom + head, x + width / 2, top - head)
+        for slot in spread(x - width / 2 + 0.08, x + width / 2 - 0.08, 0.19, 0.71):
+            for y0 in (bottom + 0.08, top - head):
+                self.rect("CONT", slot - 0.095, y0, slot + 0.095, y0 + 2.0)
+        spans = [(snap(bottom), snap(bottom + head)), (snap(top - head), snap(top))]
+        for y0, y1 in spans:
+            self.rect("LI", x - width / 2, y0, x + width / 2, y1)
+        return spans
+
+    def tap_line(self, kind, x, y0, y1):
+        """A vertical tap 0.26 um wide, kind "p" or "n", under li, mcons and a met1 strip."""
+        self.rect("TAP", x - 0.13, y0, x + 0.13, y1)
+        self.rect("PSDM" if kind == "p" else "NSDM", x - 0.255, y0 - 0.125, x + 0.255, y1 + 0.125)
+        for y in spread(y0 + 0.12, y1 - 0.12, 0.17, 0.34):
+            self.square("CONT", x, y, 0.17)
+        self.rect("LI", x - 0.085, y0, x + 0.085, y1)
+        self.region_metal(x, y0, y1)
+
+    def head_metal(self, x0, x1, y0, y1, strip_width):
+        """li, mcons and met1 over one resistor head, or over two neighbouring heads joined,
+        from the strip at x0 to the one at x1."""
+        self.rect("LI", x0 - strip_width / 2, y0, x1 + strip_width / 2, y1)
+        for x in {x0, x1}:
+            for y in spread(y0 + 0.06, y1 - 0.06, 0.17, 0.36):
+                self.square("MCON", x, y, 0.17)
+        self.rect("MET1", x0 - 0.145, y0, x1 + 0.145, y1)

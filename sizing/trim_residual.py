@@ -96,7 +96,7 @@ def main():
         "# Trim residual between the corners",
         "",
         "This file is written by `sizing/trim_residual.py` from the model benches of `make residual`",
-        "(`signoff sim sizing/residual.toml model` at nine process corners, 1.8 V and 27 C, extracted core).",
+        "(`signoff sim sizing/residual.toml model` at nine process corners, 1.8 V and 27 C, every block extracted).",
         "",
         "The model takes k at each MOS and passive corner, and the load at every code (with its",
         "compensation, and scaled by the ring constant's change with the code) and the node",

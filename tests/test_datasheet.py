@@ -512,3 +512,13 @@ def test_script_fails_on_a_missing_corner_with_compensation_off(tmp_path, capsys
     status, _ = run_script(made_up_run(tmp_path / "run"), tmp_path, uncompensated=off)
     assert status == 1
     assert "temp_off" in capsys.readouterr().err
+
+
+def test_blocks_of_a_run_read_from_its_cells(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join(f"* {cell}, extracted by Magic\n" for cell in datasheet.BLOCKS))
+    assert datasheet.core_of(cells) == "every block extracted"
+    cells.write_text("* whirl_conv, extracted by Magic\n* whirl_core, extracted by Magic\n")
+    assert datasheet.core_of(cells) == "extracted core"
+    cells.write_text("* whirl_conv, extracted by Magic\n")
+    assert datasheet.core_of(cells) == "schematic core"

@@ -15,11 +15,11 @@ the clock by 13 % from -40 to 125 C. Each of the nine loads therefore has a PMOS
 parallel, just above its threshold. whirl_tempco mirrors the tail current into a PMOS
 diode and holds the devices' gate line at 0.9 of the diode's VSG, so a tenth of the
 threshold stays in their overdrive and falls away as the threshold falls with temperature.
-Their conductance is 2.4 % of the resistor's at ss and -40 C, 7.6 % at tt and 27 C, and
-22 % at ff and 125 C (the model benches of the full run below). Since
+Their conductance is 2.5 % of the resistor's at ss and -40 C, 7.9 % at tt and 27 C, and
+23 % at ff and 125 C (the model benches of the full run below). Since
 the diode's current is a copy of the tail current, which the replica loop sets in
 proportion to the load's conductance, the devices follow the trim code with no switches of
-their own (4.9 % of the resistor's conductance at code 0, 7.6 % at code 8 and 11.4 % at
+their own (5.1 % of the resistor's conductance at code 0, 7.9 % at code 8 and 11.9 % at
 code 15, tt and 27 C), and the loop holds them over the supply.
 
 ```
@@ -41,10 +41,11 @@ code 15, tt and 27 C), and the loop holds them over the supply.
 | block | function | state |
 |---|---|---|
 | whirl_core | ring of four stages, replica half-cell, trim inverters, a compensating PMOS beside each load | drawn, checked by `signoff run signoff/core.toml` |
-| whirl_bias | beta-multiplier bias with start-up | schematic |
-| whirl_opamp | two-stage Miller op-amp of the replica loop | schematic |
-| whirl_conv | followers, MIM coupling, symmetric OTA and buffer | schematic |
-| whirl_tempco | gate line of the compensating devices, from a mirror of the tail current | schematic |
+| whirl_bias | beta-multiplier bias with start-up | drawn, checked by `signoff run signoff/bias.toml` |
+| whirl_opamp | two-stage Miller op-amp of the replica loop | drawn, checked by `signoff run signoff/opamp.toml` |
+| whirl_conv | followers, MIM coupling, symmetric OTA and buffer | drawn, checked by `signoff run signoff/conv.toml` |
+| whirl_tempco | gate line of the compensating devices, from a mirror of the tail current | drawn, checked by `signoff run signoff/tempco.toml` |
+| whirl_top | the five blocks placed and wired | drawn, checked by `signoff run signoff/top.toml` |
 
 ## Pins
 
@@ -72,45 +73,54 @@ capacitors high), ff (1.98 V, 125 C, resistors and capacitors low), sf and fs (1
 
 ## Results
 
-Every figure in this table comes from one run, `signoff run signoff/whirl.toml`, which
-ended in SIGNOFF PASS, on the extracted whirl_core (capacitance only) with the bias,
-op-amp, converter and whirl_tempco as schematics. The minimum and maximum are over the
-five corners, and the corner that gives each is in brackets. Rows that the specification
-sets at tt alone have one figure.
+Every figure in this table comes from one run, `signoff run signoff/whirl.toml` (run by
+`make signoff`), which ended in SIGNOFF PASS, with all five blocks extracted (capacitance
+only). The minimum and maximum are over the five corners, and the corner that gives each
+is in brackets. Rows that the specification sets at tt alone have one figure. The wiring
+between the blocks is not in this run, since whirl_top's schematic joins the extracted
+blocks with ideal wires. `signoff run signoff/top.toml` simulates the whole IP extracted
+with that wiring, and gives 10.342 MHz at code 8 and tt.
 
 | row | specification | minimum | typical (tt) | maximum | status |
 |---|---|---|---|---|---|
-| frequency at code 8 (MHz) | 10.13 to 10.75 at tt | | 10.337 | | met |
-| supply spread at -40 C (%) | at most 2 | 0.78 (ss) | 0.90 | 1.09 (ff) | met |
-| supply spread at 125 C (%) | at most 2 | 0.82 (ss) | 0.94 | 1.13 (ff) | met |
-| temperature spread (%) | at most 20 | 2.90 (ff) | 3.62 | 4.36 (sf) | met |
-| temperature spread, stretch (%) | at most 8 | 2.90 (ff) | 3.62 | 4.36 (sf) | met |
-| temperature spread at code 0 (%) | at most 8, project row | 5.66 (ff) | 6.76 | 7.59 (sf) | met |
-| temperature spread at code 15 (%) | at most 8, project row | 3.11 (ss) | 4.35 | 6.07 (ff) | met |
-| error after trim at 1.8 V, 27 C (%) | at most 2 | 0.69 (fs) | 0.99 | 1.36 (ss) | met |
-| frequency sigma over mean, 30 samples | at most 0.01 at tt | | 0.0045 | | met |
-| duty cycle (%) | 45 to 55 | 49.75 (ss) | 50.16 | 50.72 (ff) | met |
-| duty cycle over 30 samples at tt (%) | 45 to 55, project row | 48.65 | | 52.17 | met |
-| supply power (uW) | at most 350 at tt | | 298.2 | | met |
-| frequency at 125 C, code 8, 1.8 V (MHz) | 10.13 to 10.75 at tt, project row | | 10.329 | | met |
-| output swing (% of vdd) | at least 90 | 101.95 (sf) | 101.95 | 102.47 (ss) | met |
-| loop phase margin, code 0 (deg) | at least 45 | 60.5 (ss) | 64.6 | 73.0 (ff) | met |
-| loop phase margin, code 8 (deg) | at least 45 | 67.9 (ss) | 71.9 | 80.3 (ff) | met |
-| loop phase margin, code 15 (deg) | at least 45 | 74.1 (ss) | 78.4 | 87.2 (ff) | met |
+| frequency at code 8 (MHz) | 10.13 to 10.75 at tt | | 10.364 | | met |
+| supply spread at -40 C (%) | at most 2 | 0.79 (ss) | 0.92 | 1.08 (ff) | met |
+| supply spread at 125 C (%) | at most 2 | 0.86 (ss) | 0.94 | 1.17 (ff) | met |
+| temperature spread (%) | at most 20 | 2.61 (ff) | 3.31 | 4.03 (ss) | met |
+| temperature spread, stretch (%) | at most 8 | 2.61 (ff) | 3.31 | 4.03 (ss) | met |
+| temperature spread at code 0 (%) | at most 8, project row | 5.35 (ff) | 6.46 | 7.33 (sf) | met |
+| temperature spread at code 15 (%) | at most 8, project row | 3.53 (ss) | 4.84 | 6.74 (ff) | met |
+| error after trim at 1.8 V, 27 C (%) | at most 2 | 0.42 (fs) | 0.73 | 1.66 (ss) | met |
+| frequency sigma over mean, 30 samples | at most 0.01 at tt | | 0.0034 | | met |
+| duty cycle (%) | 45 to 55 | 49.77 (ss) | 50.08 | 50.80 (ff) | met |
+| duty cycle over 30 samples at tt (%) | 45 to 55, project row | 48.75 | | 51.95 | met |
+| supply power (uW) | at most 350 at tt | | 299.1 | | met |
+| frequency at 125 C, code 8, 1.8 V (MHz) | 10.13 to 10.75 at tt, project row | | 10.391 | | met |
+| output swing (% of vdd) | at least 90 | 101.85 (tt) | 101.85 | 102.65 (ss) | met |
+| loop phase margin, code 0 (deg) | at least 45 | 61.9 (ss) | 65.9 | 73.1 (ff) | met |
+| loop phase margin, code 8 (deg) | at least 45 | 68.9 (ss) | 72.8 | 80.2 (ff) | met |
+| loop phase margin, code 15 (deg) | at least 45 | 74.8 (ss) | 79.0 | 87.0 (ff) | met |
 | bias start-up ratio, 1 us and 1 ms ramps | 0.95 to 1.05 | 0.9997 (ss) | 1.000 | 1.000 (ff) | met |
-| model against the circuit (%) | at most 2 | 0.15 (ss) | 0.23 | 0.30 (ff) | met |
-| model at -40 and 125 C and codes 0 and 15, worst (%) | at most 2, project row | 0.25 (ss) | 0.33 | 0.55 (ff) | met |
+| model against the circuit (%) | at most 2 | 0.06 (ss) | 0.12 | 0.20 (ff) | met |
+| model at -40 and 125 C and codes 0 and 15, worst (%) | at most 2, project row | 0.17 (ss) | 0.24 | 0.44 (ff) | met |
+
+Against the run with only the core drawn, the largest changes are the error after trim at
+ss (1.36 to 1.66 %, code 13 both times) and the supply spread at ff and 125 C (1.13 to
+1.17 %). Both rows keep their margin. The temperature spread at ss and sf fell from 4.32
+and 4.36 % to 4.03 and 4.02 %, the worst phase margin rose from 60.5 to 61.9 degrees, and
+the frequency sigma fell from 0.45 to 0.34 %.
 
 Before compensation the same rows read 12.85 to 13.14 % for the temperature spread,
 275.7 uW at tt, 66.1 degrees for the worst phase margin and 0.31 % for the frequency sigma.
 A planted fault (`tests/faults/ring_compensation_open.patch`) leaves out the via that joins
-each ring load's compensating device to its node, and the clock then runs at 9.80 MHz at tt
+each ring load's compensating device to its node, and the clock then runs at 9.82 MHz at tt
 and 125 C, which the project row freq_hot catches (the faults check of the same run). The
 compensation adds 22.5 uW at tt. whirl_tempco draws 4.9 uA of it (a one-off operating
 point of the schematic replica loop at tt, whose deck is not kept), and the rest is the tail current that the devices' share of
 each load adds. The worst phase margin fell by 5.6 degrees, at ss and code 0. The
-frequency sigma rose from 0.31 to 0.45 %, and the model's mismatch term, which counts the
-resistors and the MIMs alone, leaves the devices' threshold mismatch out.
+frequency sigma rose from 0.31 to 0.45 % on the schematic blocks, and the model's mismatch
+term, which counts the resistors and the MIMs alone, leaves the devices' threshold mismatch
+out.
 
 The same run gives these figures of the osc and trim benches at each corner. The
 specification holds frequency and power at tt only, and the trim takes up the other
@@ -118,20 +128,20 @@ corners.
 
 | corner | frequency at code 8 (MHz) | power (uW) | untrimmed (%) | trim code |
 |---|---|---|---|---|
-| tt | 10.337 | 298.2 | -0.99 | 8 |
-| ss | 8.317 | 215.9 | -22.36 | 13 |
-| ff | 13.894 | 447.2 | +31.09 | 1 |
-| sf | 10.315 | 297.1 | -1.20 | 8 |
-| fs | 10.368 | 299.5 | -0.69 | 8 |
+| tt | 10.364 | 299.1 | -0.73 | 8 |
+| ss | 8.327 | 216.0 | -22.20 | 13 |
+| ff | 13.993 | 450.7 | +31.47 | 1 |
+| sf | 10.339 | 297.9 | -0.97 | 8 |
+| fs | 10.396 | 300.5 | -0.42 | 8 |
 
 The osc bench limits its time step to 1 ns. The wake bench below, at 0.2 ns, settles at
-10.364 MHz at tt, so the osc bench reads the clock about 0.26 % slow.
+10.391 MHz at tt, so the osc bench reads the clock about 0.26 % slow.
 
 ## Curves
 
 `make datasheet` draws these plots with `doc/datasheet.py` from the run above, from the
 model benches of `make residual` and from the benches of `sizing/datasheet.toml`. All come
-from the extracted core with the other blocks as schematics.
+from the five blocks extracted.
 
 ![Frequency against supply at code 8, both temperature ends, five corners](datasheet_supply.png)
 
@@ -141,7 +151,7 @@ The temperature plot shows each corner against its own 27 C frequency. The solid
 the temp bench of the run above. The dashed lines are the same IP with the compensating
 devices held off (vcomp on vdd), from `signoff sim sizing/datasheet.toml temp_off --corner
 tt,ss,ff,sf,fs --at vdd=1.8 --at temp=27 -j 5 --out build/datasheet_off`, which gives a
-spread of 12.97 to 13.25 % against the 12.85 to 13.14 % of the core before the devices
+spread of 12.92 to 13.23 % against the 12.85 to 13.14 % of the core before the devices
 were drawn.
 
 ![Frequency against trim code at 1.8 V and 27 C, the trim searches and the model](datasheet_trim.png)
@@ -155,22 +165,22 @@ and ff with them low.
 
 ![Clock period through a 100 mV supply step at tt](datasheet_step.png)
 
-![Drawn whirl_core](whirl_core.png)
+![Drawn whirl_top](whirl_top.png)
 
-`make plot` draws the core from the GDS that `make layout` writes.
+`make plot` draws whirl_top and the core from the GDS that `make layout` writes.
 
 ## Start-up and supply step
 
 These come from `signoff sim sizing/datasheet.toml wake step --corner tt -j 2 --out build/datasheet`,
-at code 8 on the extracted core.
+at code 8 with the five blocks extracted.
 
 | figure | tt |
 |---|---|
-| start-up time after a 0.5 us supply ramp, to the first period that stays within 1 % (us) | 0.37 |
-| largest period change after a 100 mV step up (%) | -2.95 |
+| start-up time after a 0.5 us supply ramp, to the first period that stays within 1 % (us) | 0.43 |
+| largest period change after a 100 mV step up (%) | -5.06 |
 | periods until within 0.5 % after the step up | 2 |
 | steady period shift after the step up (%) | -0.24 |
-| largest period change after the step back down (%) | +4.10 |
+| largest period change after the step back down (%) | +4.61 |
 | periods until within 0.5 % after the step down | 2 |
 | steady period shift after the step down (%) | +0.24 |
 
@@ -203,15 +213,15 @@ At 27 C and code 8 the run gave these parameters.
 
 | corner | k | k1 (1/C) | R_L (kOhm) | tc1 (1/C) | G_comp (uS) | g1 (1/C) |
 |---|---|---|---|---|---|---|
-| tt | 0.594 | 6.46e-4 | 19.98 | 4.78e-4 | 3.80 | 1.17e-2 |
-| ss | 0.609 | 6.28e-4 | 22.57 | 4.76e-4 | 3.00 | 1.19e-2 |
-| ff | 0.576 | 6.54e-4 | 17.19 | 4.78e-4 | 4.95 | 1.15e-2 |
-| sf | 0.591 | 6.43e-4 | 19.99 | 4.77e-4 | 3.46 | 1.18e-2 |
-| fs | 0.597 | 6.45e-4 | 19.97 | 4.79e-4 | 4.18 | 1.16e-2 |
+| tt | 0.595 | 6.43e-4 | 19.98 | 4.78e-4 | 3.95 | 1.16e-2 |
+| ss | 0.609 | 6.27e-4 | 22.57 | 4.76e-4 | 3.11 | 1.18e-2 |
+| ff | 0.577 | 6.50e-4 | 17.19 | 4.77e-4 | 5.16 | 1.14e-2 |
+| sf | 0.592 | 6.42e-4 | 19.99 | 4.77e-4 | 3.60 | 1.17e-2 |
+| fs | 0.598 | 6.42e-4 | 19.97 | 4.79e-4 | 4.34 | 1.14e-2 |
 
 k, the resistor and the device's conductance all rise with temperature. The device's rises
-about 25 times faster than the resistor's, and its share of the load goes from 2.4 % at
-ss and -40 C to 22 % at ff and 125 C, which cancels the rise of k and R_L.
+about 25 times faster than the resistor's, and its share of the load goes from 2.5 % at
+ss and -40 C to 23 % at ff and 125 C, which cancels the rise of k and R_L.
 
 The bench compares the model with the whole IP at the corner's own conditions (row
 model_agreement) and at -40 and 125 C at 1.8 V and code 8 and at codes 0 and 15 (project
@@ -219,34 +229,38 @@ row model_temperature).
 
 | corner | model (MHz) | circuit (MHz) | error (%) | worst of the four other points (%) |
 |---|---|---|---|---|
-| tt | 10.360 | 10.337 | 0.23 | 0.33 |
-| ss | 8.330 | 8.317 | 0.15 | 0.25 |
-| ff | 13.936 | 13.894 | 0.30 | 0.55 (-40 C) |
-| sf | 10.336 | 10.315 | 0.20 | 0.32 |
-| fs | 10.392 | 10.368 | 0.23 | 0.35 |
+| tt | 10.377 | 10.364 | 0.12 | 0.24 (code 0) |
+| ss | 8.332 | 8.327 | 0.06 | 0.17 (code 0) |
+| ff | 14.022 | 13.993 | 0.20 | 0.44 (-40 C) |
+| sf | 10.350 | 10.339 | 0.11 | 0.22 (code 0) |
+| fs | 10.411 | 10.396 | 0.15 | 0.26 (code 0) |
 
-The mismatch term from the loads and capacitors alone is 0.087 % of f, against the 0.45 %
+The mismatch term from the loads and capacitors alone is 0.087 % of f, against the 0.34 %
 of the 30-sample run. The pair, tail and compensating-device mismatch, which the term
 leaves out, carry the rest.
 
-The model leaves out the converter's input capacitance, about 2 fF a follower by the
-converter's sizing note. A planted fault (`tests/faults/large_follower.patch`) draws the
-followers 20 by 4 um, and model_agreement then fails at every corner with 3.03 to 3.40 %
-(the faults check of the run above).
+The model leaves out the converter's input capacitance, 2.69 fF at inp and 2.63 fF at inn
+on the extracted converter at tt (rows input_capacitance and input_capacitance_n of
+`signoff run signoff/conv.toml`, at most 10 fF each, from an AC run of the converter
+alone). A planted fault (`tests/faults/large_follower.patch`) draws the followers 20 by
+4 um, and the input then reads 115.6 fF, which that row catches (the faults check of the
+same run). Before the converter was drawn the fault ran on the model bench, where
+model_agreement failed at every corner with 3.03 to 3.40 %, at a cost of about 8 minutes
+of CI.
 
 ## Trim residual between the corners
 
 `make residual` runs the model bench at nine process corners at 1.8 V and 27 C, and
 `sizing/trim_residual.py` interpolates k, R_L and C_N between them and picks the best code
 at every point. Its record is the document "Trim residual between the corners". The model
-agreed with the whole IP within 0.12 to 0.43 % at the nine corners' own conditions, and
-within 0.60 % at the four further points of each.
+agreed with the whole IP within 0.04 to 0.34 % at the nine corners' own conditions, and
+within 0.49 % at the four further points of each.
 
 | case | residual after trim |
 |---|---|
-| the five signoff corners, trim bench of the run above | 0.69 to 1.36 % |
-| nine corners of the residual run, model | -2.19 to +2.91 % |
-| worst between the corners, model | -3.22 % at code 12, resistors and capacitors high |
+| the five signoff corners, trim bench of the run above | 0.42 to 1.66 % |
+| nine corners of the residual run, model | -1.94 to +3.18 % |
+| worst between the corners, model | -3.24 % at code 12, resistors and capacitors high |
 
 A die between the corners can therefore stay up to 3.2 % off after trim (3.1 % before the
 compensation). The trim code's steps are equal in ohms and reach 6.2 % between codes 12
@@ -266,44 +280,46 @@ document "Period-jitter estimate" gives the method.
 
 | corner | period-jitter estimate (ps) |
 |---|---|
-| tt | 26.2 |
+| tt | 26.1 |
 | ss | 32.2 |
-| ff | 20.6 |
-| sf | 26.3 |
-| fs | 26.1 |
+| ff | 20.5 |
+| sf | 26.2 |
+| fs | 26.0 |
 
 The estimate assumes the crossings of a period are independent, that noise below the
 clock frequency moves whole periods and drops out, and that the balanced stage's noise
 stands for the switching one. A seeded transient of the schematic ring at tt with white
 noise currents sized from the same `.noise` read 45.3 to 49.0 ps over three seeds of 200
-periods, 1.73 to 1.87 times the estimate. The estimate therefore reads low, by a factor
+periods, 1.74 to 1.88 times the estimate. The estimate therefore reads low, by a factor
 near 1.8 at tt. Flicker noise is in the estimate's band but not in the transient.
 
 ## Area
 
-| block | area (um2) | source |
-|---|---|---|
-| whirl_core, drawn | 20219 | `signoff run signoff/core.toml`, whirl_core.area_um2 |
-| whirl_bias | 1085, estimate | `python sizing/area_estimate.py` |
-| whirl_opamp | 1811, estimate | `python sizing/area_estimate.py` |
-| whirl_conv | 3280, estimate | `python sizing/area_estimate.py` |
-| whirl_tempco | 1533, estimate | `python sizing/area_estimate.py` |
-| whole IP | 27928, estimate | sum |
+Every area is the drawn one, as signoff's lvs reports it for each cell (CELL.area_um2).
+whirl_top's is its bounding box, with the channel between the core and the row of blocks.
 
-The estimate scales each undrawn block's device footprint by the drawn core's density,
-2.50 times its own footprint. whirl_tempco's two resistors of 0.35 um width make most of
-its footprint.
+| block | area (um2) | run |
+|---|---|---|
+| whirl_core | 20219 | `signoff run signoff/core.toml` |
+| whirl_bias | 763 | `signoff run signoff/bias.toml` |
+| whirl_opamp | 919 | `signoff run signoff/opamp.toml` |
+| whirl_conv | 1080 | `signoff run signoff/conv.toml` |
+| whirl_tempco | 550 | `signoff run signoff/tempco.toml` |
+| whirl_top, the whole IP | 26467 (95.68 x 276.64 um), against the plan's 30,000 | `signoff run signoff/top.toml` |
+
+The document "Layout of whirl_top and its blocks" gives the floorplan and each block's
+matching.
 
 ## Not met and not run
 
 The plan aims at a temperature spread of at most 4 % at every corner. The run above gives
-4.32 % at ss and 4.36 % at sf at code 8, which meets the stretch row's 8 % but not the
+4.03 % at ss and 4.02 % at sf at code 8, which meets the stretch row's 8 % but not the
 aim, and the pending list carries it. The note "Temperature compensation, the attempts"
 records the five designs that were simulated.
 
 The start-up, supply-step and jitter transient runs were made at tt only. The jitter
-estimate was made at every corner but not checked by a transient away from tt. The bias,
-op-amp, converter and whirl_tempco are not drawn, so their area is an estimate and their
-wiring is the schematic's estimate. The crossing table has no mismatch, and the 200-sample
-duty records of the document "Converter duty under mismatch" were made before the
-compensation.
+estimate was made at every corner but not checked by a transient away from tt. The locked
+rows simulate the five blocks extracted but not the wiring between them, which only the
+frequency row of `signoff/top.toml` sees, at tt. The crossing table was made with the core
+alone extracted and has no mismatch, and the 200-sample duty records of the document
+"Converter duty under mismatch" were made before the compensation.

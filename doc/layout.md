@@ -1,7 +1,8 @@
 # Layout of whirl_core
 
 whirl_core is drawn flat in one cell by `layout/whirl_core.py`, a gdstk script that writes
-`build/gds/whirl_core.gds` (`make layout`). The script reads the six strip lengths of the
+`build/gds/whirl_core.gds` (`make layout`) with the shared shapes of `layout/primitives.py`.
+The document "Layout of whirl_top and its blocks" places it with the other blocks. The script reads the six strip lengths of the
 load and the width, length and finger count of its compensation device `xcomp` from the
 load's schematic when it runs, so a refit of the segments or a new size of the device needs
 no edit to the layout. When the schematic's ad, as, pd and ps of `xcomp` no longer describe
@@ -75,9 +76,9 @@ row names another run.
 | lvs | the circuits match uniquely, 143 devices and 11 ports (131 devices on each side in netgen) |
 | pex | netlist written, 951.0 fF of wiring capacitance (whirl_core.wiring_fF) |
 | area (whirl_core.area_um2) | 20219 um2 |
-| freq_typ on the extracted core | 10.3369 MHz, against 10.1268 to 10.7532 |
+| freq_typ on the extracted core | 10.3680 MHz, against 10.1268 to 10.7532 |
 | fault layout_missing_via | caught by lvs |
-| frequency with the schematic core and no wire loads, `signoff sim signoff/core.toml osc --corner tt --schematic --samples 0` | 10.604 MHz |
+| frequency with the schematic core, `signoff sim signoff/core.toml osc --corner tt --schematic --samples 0` | 10.634 MHz |
 
 `signoff run signoff/whirl.toml` simulates this layout in every locked row, and its
 figures are in the README.
@@ -89,7 +90,8 @@ strip runs beside its gate and beside the sources of its own and the next column
 of a ring node's wiring couples to the nodes of the previous and the next stage, which swing
 45 degrees away, and under 15 % to the other ring nodes.
 
-The extracted core runs 2.5 % below the schematic core (10.3369 against 10.604 MHz). The
+The extracted core runs 2.5 % below the schematic core (10.3680 against 10.634 MHz, both
+with the other blocks as their present schematics). The
 gap read 1.9 % before the compensation devices were drawn, when it was the wiring alone, and 2.8 % while the schematic
 wrote each pair and tail device as one transistor, where the rest was the kit's width bins,
 as the note "Model fast at the fast corner" explains. The resistor model plays no part in

@@ -1,7 +1,7 @@
 # Trim residual between the corners
 
 This file is written by `sizing/trim_residual.py` from the model benches of `make residual`
-(`signoff sim sizing/residual.toml model` at nine process corners, 1.8 V and 27 C, extracted core).
+(`signoff sim sizing/residual.toml model` at nine process corners, 1.8 V and 27 C, every block extracted).
 
 The model takes k at each MOS and passive corner, and the load at every code (with its
 compensation, and scaled by the ring constant's change with the code) and the node
@@ -11,16 +11,16 @@ at every point. k follows the mean position of the resistor and the capacitor.
 
 | MOS | passives | model at code 8 (MHz) | best code | residual (%) |
 |---|---|---|---|---|
-| ss | low | 13.478 | 2 | +0.81 |
-| ss | typical | 10.279 | 8 | -1.54 |
-| ss | high | 8.115 | 13 | +1.41 |
-| tt | low | 13.591 | 1 | -1.74 |
-| tt | typical | 10.360 | 8 | -0.76 |
-| tt | high | 8.176 | 13 | +2.91 |
-| ff | low | 13.744 | 1 | -0.60 |
-| ff | typical | 10.472 | 8 | +0.31 |
-| ff | high | 8.261 | 12 | -2.19 |
+| ss | low | 13.497 | 2 | +0.88 |
+| ss | typical | 10.293 | 8 | -1.41 |
+| ss | high | 8.126 | 13 | +1.63 |
+| tt | low | 13.613 | 1 | -1.65 |
+| tt | typical | 10.377 | 8 | -0.61 |
+| tt | high | 8.189 | 13 | +3.18 |
+| ff | low | 13.771 | 1 | -0.50 |
+| ff | typical | 10.492 | 8 | +0.49 |
+| ff | high | 8.277 | 12 | -1.94 |
 
-The worst residual over the sweep is -3.22 % at code 12, with MOS at
-+0.4 (ss at -1, ff at +1), the resistor at +1.0 (low at -1, high at +1) and the
+The worst residual over the sweep is -3.24 % at code 12, with MOS at
++0.1 (ss at -1, ff at +1), the resistor at +1.0 (low at -1, high at +1) and the
 capacitor at +1.0 (low at -1, high at +1).
