@@ -134,7 +134,11 @@ on every configuration in `signoff/` side by side (`whirl.toml` for the locked r
 `core.toml` for the blocks), prints each run's report and time from `build/logs/`, and
 prints `signoff/pending`. The first target that runs Python makes the environment in
 `.venv` from `requirements.txt`, and the Makefile puts it first on PATH, so signoff's post
-lines and command benches use it too. CI_TIME
+lines and command benches use it too. A full `.ci/run` took 17.4 minutes on 8 cores, from
+a clean clone with an empty HOME and a bare environment. Its configurations ran side by side
+and took, by their logs, 1010 s for `whirl.toml`, 166 s for `tempco.toml`, 69 s for
+`top.toml`, 61 s for `core.toml`, 52 s for `conv.toml`, 22 s for `opamp.toml` and 14 s for
+`bias.toml`.
 
 `make layout` writes every block and whirl_top to `build/gds/` and the LEF to
 `build/lef/`, and `make plot` draws `doc/whirl_top.png` and `doc/whirl_core.png`.
