@@ -19,8 +19,8 @@ xcouple_n gate_n follow_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ matched to xcou
 * Return resistors, about 147 kOhm each with no DC current, as ten straight strips of
 * 14.11 um. The heads of each strip add about 960 ohm, so the bodies total 141.1 um
 * instead of 150 um and the series keeps the resistance of one 150 um strip.
-* Magic writes each drawn strip as res_high_po_0p35, whose model reads these chains about
-* 11.5 % above this generic model at tt.
+* Magic writes each drawn strip as res_high_po_0p35, which the simulation models define as
+* this generic res_high_po at w = 0.35 um.
 xreturn_p1 gate_p return_p1 vss sky130_fd_pr__res_high_po w=0.35 l=14.11
 xreturn_p2 return_p1 return_p2 vss sky130_fd_pr__res_high_po w=0.35 l=14.11
 xreturn_p3 return_p2 return_p3 vss sky130_fd_pr__res_high_po w=0.35 l=14.11

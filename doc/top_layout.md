@@ -55,8 +55,9 @@ out). The block files keep them for their own checks.
 Each long res_high_po resistor is drawn as straight strips, and the schematic writes each
 strip as its own device with the body length trimmed so that the added heads keep the total
 within 0.1 % of the single resistor it replaced. Magic writes the strips of 0.35 um as
-res_high_po_0p35 and those of 0.69 um as res_high_po_0p69, and every signed row simulates
-those extracted devices.
+res_high_po_0p35 and those of 0.69 um as res_high_po_0p69. The simulation models that
+signoff loads define each as the generic res_high_po at that width, so the extracted strips
+and the schematic's read alike.
 
 ## Results
 
@@ -88,5 +89,6 @@ side and the followers' size from the schematics. Each is caught by its block's 
 The wiring between the blocks is in whirl_top's extraction only. `signoff/whirl.toml`
 lists the five leaf cells, which it simulates extracted, and whirl_top's schematic joins
 them with ideal wires, so its locked rows leave out about 72 fF of channel wiring spread
-over the channel's ten nets (whirl_top.wiring_fF less the sum of the blocks'). The row freq_typ_drawn
-of `signoff/top.toml` covers it at tt.
+over the channel's ten nets (whirl_top.wiring_fF less the sum of the blocks'). The row
+freq_typ_drawn of `signoff/top.toml` covers it at tt, where the whole IP with that wiring
+runs at 10.3419 MHz, 0.21 % below the 10.364 MHz of `signoff run signoff/whirl.toml`.
