@@ -11,8 +11,8 @@ xinput_minus mirror inn tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.33 as
 * 0.4 V below vdd.
 * Every pfet is four fingers of 4 um in one row, the mirror in AABBBBAA order between
 * two groups of drive fingers. In the kit's models the 4 um fingers give less gain than
-* one 16 um finger, and the loop's DC gain reads 62.5 dB at tt and code 8 in place of
-* 67.0 dB.
+* one 16 um finger. The loop's DC gain reads 62.5 dB at tt and code 8 in the loop bench of
+* signoff/whirl.toml, where a one-off run with single 16 um devices read 67.0 dB.
 xmirror_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.2 nf=4 ad=2.64 as=2.64 pd=17.32 ps=17.32 $ short for low |VT|, wide for low VSG
 xmirror_out first_stage mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.2 nf=4 ad=2.64 as=2.64 pd=17.32 ps=17.32 $ matched to xmirror_diode
 

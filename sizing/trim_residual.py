@@ -2,7 +2,6 @@
 # Trim residual between the process corners, from the model benches of `make residual`
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
@@ -34,19 +33,10 @@ class ResidualError(Exception):
 def read_parameters(path):
     if not path.is_file():
         raise ResidualError(f"{path} is missing; run `make residual`")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if len(fields) != 2:
-            raise ResidualError(f"{path}: line {number} is not a name and a value")
-        try:
-            value = float(fields[1])
-        except ValueError:
-            raise ResidualError(f"{path}: line {number} has no number") from None
-        if not math.isfinite(value):
-            raise ResidualError(f"{path}: line {number} is not finite")
-        values[fields[0]] = value
-    return values
+    try:
+        return model.read_parameters(path)
+    except model.ModelError as error:
+        raise ResidualError(str(error)) from None
 
 
 def load_table(values, path):
@@ -85,7 +75,7 @@ def main():
     for mos, row, paths in zip(MOS, parameters, runs):
         for passive, values, path in zip(PASSIVE, row, paths):
             loads = load_table(values, path)
-            frequencies = {code: 1 / (2 * model.STAGES * values["k"] * loads[code] * values["c_node_f"]) for code in model.CODES}
+            frequencies = {code: model.ring_frequency(values["k"], loads[code], values["c_node_f"]) for code in model.CODES}
             error, code = model.residual_pct(frequencies)
             rows.append(f"| {mos} | {passive} | {frequencies[model.NOMINAL_CODE] / 1e6:.3f} | {code} | {error:+.2f} |")
 

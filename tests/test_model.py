@@ -618,3 +618,16 @@ def test_residual_on_a_truncated_parameter_file_fails(tmp_path):
     done = run_residual(tmp_path, tmp_path / "report.md")
     assert done.returncode == 1
     assert "line 2 is not a name and a value" in done.stderr
+
+
+def test_parameter_record_skips_comments_and_refuses_bad_lines(tmp_path):
+    path = tmp_path / "model_parameters.txt"
+    path.write_text("# made by a test\nk 0.6\nc_node_f 1e-12\n")
+    assert model.read_parameters(path) == {"k": 0.6, "c_node_f": 1e-12}
+    path.write_text("k 0.6\nc_node_f inf\n")
+    with pytest.raises(model.ModelError, match="line 2 is not finite"):
+        model.read_parameters(path)
+
+
+def test_ring_frequency_is_the_model_equation():
+    assert model.ring_frequency(0.6, 20e3, 1e-12) == pytest.approx(1 / (2 * 4 * 0.6 * 20e3 * 1e-12))

@@ -16,11 +16,10 @@ KEYS = ["vdd_v", "c_node_f"] + [f"{name}_code{code}_temp27{unit}" for code in mo
 
 
 def read_record(path):
-    values = {}
-    for line in path.read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            name, value = line.split()
-            values[name] = float(value)
+    try:
+        values = model.read_parameters(path)
+    except model.ModelError as error:
+        raise SystemExit(str(error)) from None
     missing = [key for key in KEYS if key not in values]
     if missing:
         raise SystemExit(f"{path}: no {', '.join(missing)}")
@@ -28,9 +27,9 @@ def read_record(path):
 
 
 def frequency(values, code):
-    """f = 1 / (2 N k R_eff C_N) at the run's supply and 27 C."""
-    return 1 / (2 * model.STAGES * values[f"k_code{code}_temp27"] * values[f"r_eff_code{code}_temp27_ohm"]
-                * values["c_node_f"])
+    """The model's frequency at the run's supply and 27 C."""
+    return model.ring_frequency(values[f"k_code{code}_temp27"], values[f"r_eff_code{code}_temp27_ohm"],
+                                values["c_node_f"])
 
 
 def verilog(values):

@@ -2,6 +2,7 @@
 
 import math
 from dataclasses import dataclass, field
+from pathlib import Path
 
 STAGES = 4
 CODES = range(16)
@@ -169,12 +170,37 @@ def supply_term(ratios, corner_vdd, vdd):
     return points[low] + share * (points[high] - points[low])
 
 
+def ring_frequency(k, r_load, c_node, stages=STAGES):
+    """f = 1 / (2 N k R_eff C_N), in Hz."""
+    return 1 / (2 * stages * k * r_load * c_node)
+
+
+def read_parameters(path):
+    """{name: value} of a model_parameters.txt record, one name and one number a line; lines
+    that begin with # are comments."""
+    values = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise ModelError(f"{path}: line {number} is not a name and a value")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise ModelError(f"{path}: line {number} has no number") from None
+        if not math.isfinite(value):
+            raise ModelError(f"{path}: line {number} is not finite")
+        values[fields[0]] = value
+    return values
+
+
 def frequency(parameters, code=NOMINAL_CODE, temp=REFERENCE_TEMP, vdd=None):
     """Clock frequency in Hz, f = 1 / (2 N k(code, T, vdd) R_eff(code, T, vdd) C_N)."""
     vdd = parameters.vdd if vdd is None else vdd
     ring = ring_constant_at(parameters, code, temp) * supply_term(parameters.k_supply, parameters.vdd, vdd)
     r_load = load(parameters, code, temp) * supply_term(parameters.r_supply, parameters.vdd, vdd)
-    return 1 / (2 * STAGES * ring * r_load * parameters.c_node)
+    return ring_frequency(ring, r_load, parameters.c_node)
 
 
 def error_pct(model_hz, circuit_hz):
@@ -273,7 +299,7 @@ def residual_sweep(k, r_load, c_node, points=21, target_mhz=TARGET_MHZ):
             for capacitor in axis:
                 ring = biquadratic(k, mos, (resistor + capacitor) / 2)
                 capacitance = interpolate(*c_node, capacitor)
-                frequencies = {code: 1 / (2 * STAGES * ring * loads[code] * capacitance) for code in CODES}
+                frequencies = {code: ring_frequency(ring, loads[code], capacitance) for code in CODES}
                 error, code = residual_pct(frequencies, target_mhz)
                 if worst is None or abs(error) > abs(worst.error_pct):
                     worst = Residual(error, code, mos, resistor, capacitor)

@@ -67,8 +67,9 @@ the mean, against the specification's 1 %, and the duty cycle runs from 48.75 to
 (the project's row `duty_mismatch`, 45 to 55 %). At tt and 125 C the clock runs at
 10.391 MHz (the project's row `freq_hot`, held to the window of freq_typ). The trim search
 runs at 1.8 V and 27 C at each corner, so its column shows the process and the passives
-alone. Before compensation the temperature spread was 12.85 to 13.14 % at code 8. The
-compensation adds 22.5 uW at tt. whirl_tempco draws 4.9 uA (8.8 uW, from a one-off
+alone. Before compensation the temperature spread was 12.85 to 13.14 % at code 8, and the
+compensation added 22.5 uW at tt when it was built (both from the full runs of that design,
+with the core alone extracted). whirl_tempco draws 4.9 uA (8.8 uW, from a one-off
 operating point of the schematic replica loop at tt whose deck is not kept), and the rest is the tail current that the compensating
 devices' share of each load adds.
 

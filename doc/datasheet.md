@@ -110,15 +110,16 @@ ss (1.36 to 1.66 %, code 13 both times) and the supply spread at ff and 125 C (1
 and 4.36 % to 4.03 and 4.02 %, the worst phase margin rose from 60.5 to 61.9 degrees, and
 the frequency sigma fell from 0.45 to 0.34 %.
 
-Before compensation the same rows read 12.85 to 13.14 % for the temperature spread,
-275.7 uW at tt, 66.1 degrees for the worst phase margin and 0.31 % for the frequency sigma.
-A planted fault (`tests/faults/ring_compensation_open.patch`) leaves out the via that joins
+Before compensation, in the full run of that design with the core alone extracted, the same
+rows read 12.85 to 13.14 % for the temperature spread, 275.7 uW at tt, 66.1 degrees for the
+worst phase margin and 0.31 % for the frequency sigma. A planted fault (`tests/faults/ring_compensation_open.patch`) leaves out the via that joins
 each ring load's compensating device to its node, and the clock then runs at 9.82 MHz at tt
-and 125 C, which the project row freq_hot catches (the faults check of the same run). The
-compensation adds 22.5 uW at tt. whirl_tempco draws 4.9 uA of it (a one-off operating
+and 125 C, which the project row freq_hot catches (the faults check of the same run). In
+the full run that first had the compensation, also with the core alone extracted, it added
+22.5 uW at tt (298.2 against 275.7 uW). whirl_tempco draws 4.9 uA of it (a one-off operating
 point of the schematic replica loop at tt, whose deck is not kept), and the rest is the tail current that the devices' share of
-each load adds. The worst phase margin fell by 5.6 degrees, at ss and code 0. The
-frequency sigma rose from 0.31 to 0.45 % on the schematic blocks, and the model's mismatch
+each load adds. In that run the worst phase margin fell by 5.6 degrees, at ss and code 0,
+and the frequency sigma rose from 0.31 to 0.45 %. The model's mismatch
 term, which counts the resistors and the MIMs alone, leaves the devices' threshold mismatch
 out.
 
