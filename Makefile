@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The EDA tools install under /usr/local/bin, which a bare environment leaves off PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH):/usr/local/bin
 
-.PHONY: osc check test signoff views tables crossings residual layout plot datasheet clean
+.PHONY: osc check test signoff readme views tables crossings residual mismatch layout plot datasheet clean
 
 # Python environment, the first prerequisite of every target that runs Python
 $(VENV)/ready: requirements.txt
@@ -18,8 +18,14 @@ osc: $(VENV)/ready layout
 	signoff sim signoff/whirl.toml osc --corner tt --samples 0 --out build/osc
 
 check: test signoff
+	$(PYTHON) doc/figures.py --check
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# The result tables of the README and the datasheet, written from the runs in build/signoff,
+# which this target does not start
+readme: $(VENV)/ready
+	$(PYTHON) doc/figures.py
 
 test: $(VENV)/ready
 	$(PYTHON) -m pytest tests -q
@@ -89,6 +95,19 @@ residual: $(VENV)/ready $(GDS)
 	signoff sim sizing/residual.toml model --corner $(RESIDUAL_CORNERS) --at vdd=1.8 --at temp=27 \
 	  -j $(JOBS) --out build/residual > build/residual.log 2>&1
 	$(PYTHON) sizing/trim_residual.py
+
+# Outside CI. Fixed-seed mismatch samples of the osc bench at ss and ff on the extracted blocks,
+# written to doc/frequency_mismatch.md. signoff sim's status is not used, since the record
+# gives each corner's verdict and its script fails when a sample is missing.
+MISMATCH_SAMPLES := 60
+MISMATCH_SEED := 29
+MISMATCH_COMMAND = signoff sim sizing/mismatch.toml osc --corner ss,ff --samples $(MISMATCH_SAMPLES) \
+  --seed $(MISMATCH_SEED) -j $(JOBS) --out build/mismatch
+mismatch: $(VENV)/ready $(GDS)
+	mkdir -p build
+	-$(MISMATCH_COMMAND) > build/mismatch.log 2>&1
+	$(PYTHON) sizing/mismatch_record.py --samples $(MISMATCH_SAMPLES) --seed $(MISMATCH_SEED) \
+	  --command "$(MISMATCH_COMMAND)"
 
 # Plots of the last full run, which this target does not start. The supply-step plot
 # is added when build/datasheet holds a run of sizing/datasheet.toml.

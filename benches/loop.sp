@@ -14,7 +14,7 @@ vinject sense rep dc 0 ac 1
 xbias vdd 0 vbn whirl_bias
 xopamp vdd 0 sense vref vtail vbn whirl_opamp
 xcore vdd 0 vtail trim0 trim1 trim2 trim3 rep outp outn vcomp whirl_core
-xtempco vdd 0 vtail vcomp whirl_tempco
+xtempco vdd 0 vtail rep vcomp whirl_tempco
 xconv vdd 0 outp outn vbn clk whirl_conv
 cclk clk 0 20f
 

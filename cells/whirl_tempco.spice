@@ -1,6 +1,6 @@
 * whirl_tempco: gate line of the loads' temperature compensation
 
-.subckt whirl_tempco vdd vss vtail vcomp
+.subckt whirl_tempco vdd vss vtail rep vcomp
 
 * sink on vtail, so its current follows the code and the loop holds it over the supply
 xsink diode vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.66 as=0.66 pd=4.66 ps=4.66 $ half a tail unit, 5 uA at code 8
@@ -26,5 +26,12 @@ xtop7 top6 top7 vss sky130_fd_pr__res_high_po w=0.35 l=42.21
 xtop8 top7 top8 vss sky130_fd_pr__res_high_po w=0.35 l=42.21
 xtop9 top8 vcomp vss sky130_fd_pr__res_high_po w=0.35 l=42.21
 xbottom vcomp diode vss sky130_fd_pr__res_high_po w=0.35 l=42.21 $ about 43 kOhm, ratio 0.9
+
+* start-up hold
+* Until the replica loop takes hold, rep sits far below vdd and vtail near the top, and the
+* sink pulled the line low. Every compensating device then ran full on, and at ff the first
+* periods were a third of the settled one. This device holds the line at vdd until rep comes
+* within a threshold of vdd, so the clock starts slow. Settled, its VSG is the 0.4 V of vref.
+xhold vcomp rep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.66 as=0.66 pd=4.66 ps=4.66 $ L = 1 um for a threshold well above 0.4 V
 
 .ends whirl_tempco

@@ -8,6 +8,6 @@
 xbias vdd vss vbn whirl_bias
 xopamp vdd vss rep vref vtail vbn whirl_opamp
 xcore vdd vss vtail trim0 trim1 trim2 trim3 rep outp outn vcomp whirl_core
-xtempco vdd vss vtail vcomp whirl_tempco
+xtempco vdd vss vtail rep vcomp whirl_tempco
 xconv vdd vss outp outn vbn clk whirl_conv
 .ends whirl_top

@@ -323,7 +323,118 @@ five faults, two of them in the compensation built here.
      - The swing cannot tune the voltage-controlled variant, and a ground-referred
        control breaks the supply row.
      - medium, for the variant
-     - Not repaired here. The variant whirl_vco takes vctrl through a V-to-I mirrored into
-       vdd-referred gate biases of devices in all nine loads, which can share the
-       compensating devices' place in the load.
-     - The variant's supply and tuning rows, once it is built.
+     - whirl_vco adds a tuning conductance beside each of the nine loads, by its own
+       short PMOS devices on a common gate line that a servo sets, so the replica loop
+       holds the swing while the conductance rises. Findings 28 to 32 give its parts.
+     - The rows of ``signoff/vco.toml``, the supply spread at the top of the range
+       (``supply_spread_top``) among them.
+
+The plan's section "Voltage-controlled variant" and the runs of the compensated IP went
+through the same review. Findings 22 to 32 came from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The large_follower fault aimed at the model's agreement, so it reran the model
+       bench at five corners, 487 of the 1293 s of a run on two cores. With more
+       configurations and the variant's rows the run would pass 30 minutes.
+     - medium
+     - The fault aims at the converter's input capacitance, from an AC run of whirl_conv
+       alone. The configurations run side by side, and the README gives each one's time
+       and the time of a full ``.ci/run``.
+     - Row ``input_capacitance`` of ``signoff/conv.toml``, which the fault must fail, and
+       the measured CI time in the README.
+   * - 23
+     - The README's drawn-core table gave the core before the compensation (19,049 um2,
+       776.2 fF, 10.4635 MHz) beside a run that gave 20,219 um2, 951.0 fF and
+       10.3369 MHz.
+     - low
+     - The result tables of the README and the datasheet are written from the runs that
+       they name by ``doc/figures.py`` (``make readme``).
+     - ``make check`` runs ``doc/figures.py --check`` after the sign-off runs and fails
+       when a table differs from them.
+   * - 24
+     - The jitter check and the 200-sample duty record were made before the compensation,
+       so the compensated clock's jitter has no check.
+     - medium
+     - Not repaired here. Both are rerun on the whole drawn IP, with the compensating
+       devices in the estimate's noise run, in later work.
+     - The jitter record and the duty record, once they name a run of the current
+       design.
+   * - 25
+     - The clock at tt moved from 10.464 to 10.337 MHz with the compensation, a third of
+       freq_typ's margin.
+     - low
+     - Not repaired here. Later work refits the fixed section so that tt at code 8 lands
+       within 0.3 % of 10.44 MHz, then reruns the trim and residual records.
+     - Rows ``freq_typ`` and ``trimmed_error``.
+   * - 26
+     - After the supply ramp at ff the clock started at about twice its speed, with high
+       phases of 13 to 24 ns against 35.8 ns settled.
+     - high
+     - Until the replica loop takes hold, the compensation's sink pulled its gate line
+       low and every compensating device ran full on (note "Burst of short periods after
+       power-up"). A pfet of 2/1 um in whirl_tempco, its gate on rep, now holds the line
+       at vdd until rep has come up.
+     - Project row ``wake_first_period`` of ``signoff/whirl.toml`` at every corner, and
+       the same row of ``signoff/vco.toml`` at both ends of the range.
+   * - 27
+     - Over 60 mismatch samples at ff the frequency's sigma was 0.97 % of the mean,
+       three times the 0.33 % before the compensation.
+     - medium
+     - Not repaired. The diode and the sink of whirl_tempco each set about 0.52 % at ff
+       alone, and neither can grow without moving the compensation's law over the codes
+       and corners. Four sized attempts reached 0.88 to 1.03 % on the schematic, and none
+       was kept (note "Frequency mismatch at the fast corner"). The item stays in the
+       pending list.
+     - ``make mismatch``, 60 fixed-seed samples at ss and ff on the extracted blocks,
+       recorded in the document "Frequency mismatch at the slow and fast corners".
+   * - 28
+     - A gate line from a diode fed with the control current gives a gain that changes
+       about three times over the range and falls towards zero at the bottom.
+     - high
+     - whirl_servo holds a tenth tuning device's drain at vref by driving the common gate
+       line, so each load's tuning current follows the control current.
+     - Rows ``gain_ratio`` at tt and ``servo_phase_margin`` at both ends of the range
+       at every corner.
+   * - 29
+     - The gain at 10.44 MHz would spread about five times over the corners and
+       temperature ends.
+     - high
+     - whirl_vtoi turns vctrl into the control current through copies of the trimmed
+       load's strips, switched by the same trim bits, so the added conductance follows the
+       load's over process and code. The gain spread over the full grid is judged by the
+       variant's model term in later work.
+     - The gain-spread row of the variant's model and its grid on transistors outside
+       CI, once they are built.
+   * - 30
+     - Long tuning devices leave no headroom at ss, -40 C and 1.62 V, and sharing
+       whirl_tempco's devices undoes the code tracking of finding 17.
+     - high
+     - Separate tuning devices of L = 0.15 um, three stacks of three in each load. The
+       gate line stays at least 0.15 V above ground.
+     - Row ``servo_headroom`` at code 15 and vctrl 0.8 V at every corner, and
+       ``range_top`` at tt.
+   * - 31
+     - The variant's rows would push CI past 30 minutes.
+     - medium
+     - In CI on transistors only the range ends, the highest frequency, the sweep, step
+       and power at tt, duty and both margins at the range ends, the supply spread at the
+       top and the start-up. The reach at the temperature and supply ends and the gain
+       spread come with the variant's model.
+     - The measured CI time in the README.
+   * - 32
+     - vctrl railed or floating drove the clock far past its range, about 13.5 MHz at tt
+       and 16 MHz at ff.
+     - medium
+     - whirl_vtoi clamps the control current at 101 to 107 % of its value at vctrl 0.8 V.
+       A clamp near 110 % still let ff reach 14.9 MHz (note "Highest frequency of
+       whirl_vco at the fast corner").
+     - Row ``freq_rail`` at every corner, at most 13.6 MHz.

@@ -38,7 +38,8 @@ JUMP_Y = 45.3
 BOTTOM_STRIP = 5
 VCOMP_JOIN = (4, 5)
 
-# Device column right of the array: the sink over a p-tap, the diode above it in its well
+# Device column right of the array: the sink over a p-tap, the diode above it in its well,
+# and the start-up hold above the diode
 TOP = 47.4
 PIN_HEIGHT = 1.5
 PIN_VIA = 46.2
@@ -50,6 +51,13 @@ VTAIL_X = 11.35
 DIODE_Y = 1.6       # met2 from xbottom's lower head to the sink's drain
 VSS_Y = 0.5         # met2 from the vss dummy to the sink's tap
 VDD_Y = 13.7        # met1 from the vdd dummy to the diode's source and the n-tap
+
+# Start-up hold above the diode in the same well, its drain on met2 to xtop9's head
+HOLD = (8.4, 15.0)
+HOLD_VIA_Y = 16.0
+REP_X = 10.4
+VCOMP_Y = 44.0      # met2 under the heads, clear of xtop's jump
+VCOMP_VIA_Y = 44.7
 
 
 def column_x(column):
@@ -139,8 +147,33 @@ def main():
     via1(8.8, TAP_Y)
     hline("MET2", column_x(0) - 0.13, 8.93, VSS_Y, 0.3)
 
-    # Pins along the top edge
+    # Hold: one finger of 2 um, its gate contact above, source and tap on the vdd line
+    x0, y0 = HOLD
+    (source_h, drain_h), gates = fingers("p", x0, y0, 2.0, ["vdd", "vcomp"], length=1.0)
+    gate_h = snap(sum(gates[0]) / 2)
+    contact_y = y0 + 2.55
+    rect("POLY", gates[0][0], y0 + 2.0, gates[0][1], contact_y)
+    gate_contact(gate_h, contact_y)
+    mcon(gate_h, contact_y)
+    hline("MET1", gate_h - 0.145, REP_X + 0.13, contact_y, 0.23)
+    via1(REP_X, contact_y)
+    vline("MET2", REP_X, contact_y, TOP, 0.3)
+    tap_line("n", NTAP_X, y0, y0 + 2.0)
+    rect("NWELL", x0 - 0.18, PMOS[1] + 8.0, NTAP_X + 0.31, y0 + 2.2)
+    low, high = region_metal(source_h, y0, y0 + 2.0)
+    rect("MET1", source_h - 0.115, VDD_Y - 0.115, source_h + 0.115, low + 0.1)
+    rect("MET1", NTAP_X - 0.115, VDD_Y - 0.115, NTAP_X + 0.115, y0 + 0.5)
+
+    # vcomp: the hold's drain up on met2 and left to xtop9's head
+    region_metal(drain_h, y0, y0 + 2.0)
     vcomp_x = snap((column_x(VCOMP_JOIN[0]) + column_x(VCOMP_JOIN[1])) / 2)
+    via1(drain_h, HOLD_VIA_Y)
+    vline("MET2", drain_h, HOLD_VIA_Y, VCOMP_Y + 0.15, 0.3)
+    hline("MET2", vcomp_x - 0.15, drain_h + 0.15, VCOMP_Y, 0.3)
+    vline("MET2", vcomp_x, VCOMP_Y - 0.15, VCOMP_VIA_Y, 0.3)
+    via1(vcomp_x, VCOMP_VIA_Y)
+
+    # Pins along the top edge
     via1(vcomp_x, PIN_VIA)
     via1(column_x(0), PIN_VIA)
     via1(column_x(11), PIN_VIA)
@@ -148,6 +181,7 @@ def main():
     pin("MET2", "vcomp", vcomp_x - 0.25, TOP - PIN_HEIGHT, vcomp_x + 0.25, TOP)
     pin("MET2", "vdd", column_x(11) - 0.75, TOP - PIN_HEIGHT, column_x(11) + 0.75, TOP)
     pin("MET2", "vtail", VTAIL_X - 0.25, TOP - PIN_HEIGHT, VTAIL_X + 0.25, TOP)
+    pin("MET2", "rep", REP_X - 0.25, TOP - PIN_HEIGHT, REP_X + 0.25, TOP)
 
     drawing.write(OUTPUT)
     print(f"{OUTPUT.relative_to(ROOT)}: {len(drawing.cell.polygons)} shapes")

@@ -73,7 +73,7 @@ def ring_deck(header, vdd, vtail, code, stop_ns, seed=None, sigma_a=0.0):
         f"vtail vtail 0 {vtail}",
         *trims,
         "xring vdd 0 vtail trim0 trim1 trim2 trim3 trim_n0 trim_n1 trim_n2 trim_n3 outp outn vcomp whirl_ring",
-        "xtempco vdd 0 vtail vcomp whirl_tempco",
+        "xtempco vdd 0 vtail vdd vcomp whirl_tempco",
         "",
         "* A source outside a subcircuit reaches its node by the flattened name (xring.p1).",
         f"ikick 0 xring.p1 pulse(0 {KICK_UA}u 1n 0.5n 0.5n 5n)",

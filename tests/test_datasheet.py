@@ -9,11 +9,12 @@ import pytest
 
 from test_waveform import write_wrdata
 from whirl import response
-from whirl.waveform import read_table
+from whirl.waveform import WaveformError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 WAKE_CASE = CASES / "wake_clock.txt"
+BURST_CASE = CASES / "wake_burst.txt"
 STEP_CASE = CASES / "step_clock.txt"
 
 # The datasheet script lives in doc/, which is no package
@@ -29,6 +30,10 @@ EDGE = 2e-9
 
 WAKE_PERIODS_NS = [110.0, 100.4, 101.5, 100.3] + [100.0] * 45
 WAKE_STARTUP_US = (FIRST_EDGE + (110.0 + 100.4 + 101.5) * 1e-9 - RAMP_END) * 1e6
+
+# High and low phases of a burst after the first rise, shortest whole period 16 + 14 ns
+BURST_PHASES_NS = [12.0, 16.0, 14.0, 18.0, 20.0, 25.0, 30.0, 40.0, 45.0, 48.0] + [50.0] * 90
+BURST_RATIO = 30.0 / 100.0
 
 STEP_UP, STEP_DOWN, STEP_EDGE, STEP_HEIGHT = 3.67e-6, 6.95e-6, 10e-9, 0.1
 STEP_PERIODS_NS = [100.0] * 31 + [96.0, 101.0, 99.7] + [99.5] * 30 + [104.0, 99.0, 100.3] + [100.0] * 30
@@ -65,8 +70,31 @@ def made_up_clock(periods_ns, supply_time, supply_level):
     return {"time": time, "v(clk)": clock, "v(vdd)": supply, "i(vip)": current}
 
 
+def phased_clock(phases_ns, supply_time=(0.0, RAMP), supply_level=(0.0, 1.8)):
+    """A rail-to-rail clock from alternate high and low phases, the first high, on a piecewise-linear supply."""
+    edges = FIRST_EDGE + np.concatenate(([0.0], np.cumsum(phases_ns) * 1e-9))
+    corners_time, corners_share = [0.0], [0.0]
+    for index, edge in enumerate(edges):
+        before, after = (0.0, 1.0) if index % 2 == 0 else (1.0, 0.0)
+        corners_time += [edge - EDGE / 2, edge + EDGE / 2]
+        corners_share += [before, after]
+    stop = corners_time[-1] + 50e-9
+    corners_time.append(stop)
+    corners_share.append(corners_share[-1])
+
+    time = np.unique(np.concatenate((corners_time, [point for point in supply_time if point < stop])))
+    supply = np.interp(time, list(supply_time) + [stop], list(supply_level) + [supply_level[-1]])
+    clock = np.interp(time, corners_time, corners_share) * supply
+    current = np.full_like(time, -100e-6)
+    return {"time": time, "v(clk)": clock, "v(vdd)": supply, "i(vip)": current}
+
+
 def wake_clock():
     return made_up_clock(WAKE_PERIODS_NS, [0.0, RAMP], [0.0, 1.8])
+
+
+def burst_clock():
+    return phased_clock(BURST_PHASES_NS)
 
 
 def step_clock():
@@ -89,7 +117,7 @@ def printed(done):
 # Cases in tests/cases
 
 def test_committed_clocks_are_the_made_up_ones(tmp_path):
-    for case, columns in ((WAKE_CASE, wake_clock()), (STEP_CASE, step_clock())):
+    for case, columns in ((WAKE_CASE, wake_clock()), (STEP_CASE, step_clock()), (BURST_CASE, burst_clock())):
         assert case.read_text() == write_wrdata(tmp_path / case.name, columns).read_text()
 
 
@@ -98,9 +126,46 @@ def test_committed_clocks_are_the_made_up_ones(tmp_path):
 def test_startup_to_the_period_that_stays_within_one_percent(tmp_path, run_response):
     shutil.copy(WAKE_CASE, tmp_path / response.WAKE_FILE)
     figures = printed(run_response("wake", tmp_path))
-    assert list(figures) == ["startup_us", "freq_mhz"]
+    assert list(figures) == ["startup_us", "freq_mhz", "first_period_ratio"]
     assert figures["startup_us"] == pytest.approx(WAKE_STARTUP_US, rel=1e-5)
     assert figures["freq_mhz"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["first_period_ratio"] == pytest.approx(1.0, rel=1e-5)
+
+
+def test_a_burst_of_short_periods_reads_below_the_limit(tmp_path, run_response):
+    shutil.copy(BURST_CASE, tmp_path / response.WAKE_FILE)
+    figures = printed(run_response("wake", tmp_path))
+    assert figures["first_period_ratio"] == pytest.approx(BURST_RATIO, rel=1e-4)
+    assert figures["first_period_ratio"] < 0.9
+
+
+def test_a_short_first_whole_period_reads_below_the_limit():
+    columns = phased_clock([50.0, 40.0, 40.0] + [50.0] * 97)
+    assert response.first_period_ratio(columns) == pytest.approx(0.8, rel=1e-4)
+
+
+def test_the_first_high_phase_is_left_out():
+    columns = phased_clock([12.0] + [50.0] * 99)
+    assert response.first_period_ratio(columns) == pytest.approx(1.0, rel=1e-4)
+
+
+def test_a_late_short_period_counts():
+    columns = phased_clock([50.0] * 30 + [40.0, 44.0] + [50.0] * 68)
+    assert response.first_period_ratio(columns) == pytest.approx(0.9, rel=1e-4)
+
+
+def test_too_few_periods_after_the_ramp_raise():
+    # The supply ramps until 2.2 us, so seven periods follow it, while the last 40 % of the
+    # record still holds the eight that the final period needs.
+    columns = phased_clock([50.0] * 50, [0.0, 2.2e-6], [0.0, 1.8])
+    with pytest.raises(WaveformError, match="7 whole periods after the first rising edge"):
+        response.first_period_ratio(columns)
+
+
+def test_a_wake_record_with_too_few_periods_prints_no_figure(tmp_path, run_response):
+    write_wrdata(tmp_path / response.WAKE_FILE, phased_clock([12.0] + [50.0] * 9))
+    done = run_response("wake", tmp_path)
+    assert done.returncode != 0 and done.stdout == ""
 
 
 def test_startup_counts_from_the_end_of_the_ramp():

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from whirl.trim import MAXIMUM_RUNS, TARGET_MHZ, TrimError, best_code, search
+from whirl.trim import MAXIMUM_RUNS, TARGET_MHZ, TrimError, best_code, search, walk
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -206,3 +206,28 @@ def test_bench_without_its_settings_fails(tmp_path, run_bench):
     done = run_bench(tmp_path, SIGNOFF_HEADER="")
     assert done.returncode != 0
     assert "SIGNOFF_HEADER not set" in done.stderr
+
+
+# Walk from a predicted code, as whirl_vco's search
+
+@pytest.mark.parametrize("at_nominal", [7.0, 8.3, 9.1, 9.7, 10.2, 10.44, 10.7, 11.3, 12.1, 13.5, 15.0])
+def test_walk_finds_the_nearest_code(at_nominal):
+    table = Table(geometric(at_nominal, 0.05))
+    result = walk(table, 5.0)
+    assert result.code == brute_force(table.frequencies)
+    assert result.runs == len(table.calls)
+
+
+def test_walk_costs_at_most_three_runs_when_the_step_is_right():
+    for at_nominal in np.linspace(7.5, 14.5, 40):
+        table = Table(geometric(at_nominal, 0.05))
+        assert walk(table, 5.0).runs <= 3
+
+
+def test_walk_is_exact_on_random_monotone_tables():
+    generator = np.random.default_rng(13)
+    for _ in range(300):
+        steps = generator.uniform(0.005, 0.08, size=15)
+        frequencies = list(generator.uniform(6.0, 12.0) * np.cumprod(np.concatenate(([1.0], 1 + steps))))
+        result = walk(Table(frequencies), generator.uniform(2.0, 8.0))
+        assert result.code == brute_force(frequencies)

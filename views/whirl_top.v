@@ -26,22 +26,22 @@ module whirl_top (
   // half period in ns at 1.8 V and 27 C
   function real half_period(input [3:0] value);
     case (value)
-      4'd0: half_period = 66.0398;
-      4'd1: half_period = 63.8090;
-      4'd2: half_period = 61.5621;
-      4'd3: half_period = 59.3399;
-      4'd4: half_period = 57.0821;
-      4'd5: half_period = 54.8486;
-      4'd6: half_period = 52.6172;
-      4'd7: half_period = 50.3811;
-      4'd8: half_period = 48.1847;
-      4'd9: half_period = 45.9116;
-      4'd10: half_period = 43.6645;
-      4'd11: half_period = 41.3699;
-      4'd12: half_period = 39.2133;
-      4'd13: half_period = 36.8770;
-      4'd14: half_period = 34.5994;
-      4'd15: half_period = 32.2180;
+      4'd0: half_period = 66.0392;
+      4'd1: half_period = 63.8084;
+      4'd2: half_period = 61.5615;
+      4'd3: half_period = 59.3393;
+      4'd4: half_period = 57.0816;
+      4'd5: half_period = 54.8482;
+      4'd6: half_period = 52.6168;
+      4'd7: half_period = 50.3807;
+      4'd8: half_period = 48.1843;
+      4'd9: half_period = 45.9113;
+      4'd10: half_period = 43.6642;
+      4'd11: half_period = 41.3697;
+      4'd12: half_period = 39.2131;
+      4'd13: half_period = 36.8768;
+      4'd14: half_period = 34.5992;
+      4'd15: half_period = 32.2178;
       default: half_period = 0.0;
     endcase
   endfunction

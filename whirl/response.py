@@ -20,6 +20,9 @@ RAMP_END_SHARE = 0.999
 STARTUP_TOLERANCE = 0.01
 RECOVERY_TOLERANCE = 0.005
 
+# Whole periods after the first rising edge that the first-period ratio needs
+FIRST_PERIODS_MINIMUM = 8
+
 # Settled windows of the step bench
 SETTLED_SHARE = 0.4
 SETTLED_MINIMUM_PERIODS = 8
@@ -73,6 +76,29 @@ def startup(columns):
     if first >= len(periods):
         raise WaveformError(f"the clock period never stays within {STARTUP_TOLERANCE:.0%} of its final {final * 1e9:.4g} ns")
     return (edges[first] - up) * 1e6, freq_mhz
+
+
+def first_period_ratio(columns):
+    """Shortest period from the first whole period after the first rising edge, over the final period.
+
+    The periods run from falling edge to falling edge, starting at the first fall after the
+    first rise that follows the ramp. The first high phase, which only a clean start of the
+    clock would lengthen, is thereby left out, and every later phase is counted.
+    """
+    time, volts = columns[TIME], columns[SUPPLY]
+    up = ramp_end(time, volts, volts[-1])
+    final = 1e-6 / clock_figures(columns, CLOCK, SUPPLY, CURRENT, TIME).freq_mhz
+
+    rises = clock_edges(columns)
+    rises = rises[rises >= up]
+    if len(rises) == 0:
+        raise WaveformError("the clock never rises after the end of the supply ramp")
+    falls = crossings(time, columns[CLOCK], volts / 2, rising=False)
+    falls = falls[falls > rises[0]]
+    periods = np.diff(falls)
+    if len(periods) < FIRST_PERIODS_MINIMUM:
+        raise WaveformError(f"{len(periods)} whole periods after the first rising edge, at least {FIRST_PERIODS_MINIMUM} are needed")
+    return float(periods.min() / final)
 
 
 def step_times(time, volts):
@@ -138,8 +164,9 @@ def step_responses(columns):
 
 
 def wake(folder):
-    startup_us, freq_mhz = startup(read_table(Path(folder) / WAKE_FILE, COLUMNS))
-    return {"startup_us": startup_us, "freq_mhz": freq_mhz}
+    columns = read_table(Path(folder) / WAKE_FILE, COLUMNS)
+    startup_us, freq_mhz = startup(columns)
+    return {"startup_us": startup_us, "freq_mhz": freq_mhz, "first_period_ratio": first_period_ratio(columns)}
 
 
 def step(folder):

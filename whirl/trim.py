@@ -74,3 +74,50 @@ def search(frequency_of, target=TARGET_MHZ):
         runs=len(tried),
         tried=tried,
     )
+
+
+def walk(frequency_of, step_pct, target=TARGET_MHZ):
+    """Predict the code from the nominal one and the usual step, then walk one code at a time.
+
+    The walk stops once two neighbouring codes bracket the target, or at the end of the
+    codes, and the nearer one wins. With the right step it costs two or three runs where
+    the bisection costs five to seven, and it finds the same code for any table that rises
+    with the code.
+    """
+    tried = {}
+
+    def run(code):
+        freq = float(frequency_of(code))
+        if not math.isfinite(freq) or freq <= 0:
+            raise TrimError(f"code {code} gave a frequency of {freq} MHz")
+        tried[code] = freq
+        return freq
+
+    # Prediction from the nominal code
+    nominal = run(NOMINAL_CODE)
+    guess = NOMINAL_CODE + round(math.log(target / nominal) / math.log(1 + step_pct / 100))
+    code = min(max(guess, CODES[0]), CODES[-1])
+    if code not in tried:
+        run(code)
+
+    # Walk until the target is bracketed
+    toward = 1 if tried[code] < target else -1
+    while code + toward in CODES:
+        below, above = sorted((code, code + toward))
+        if below in tried and above in tried and tried[below] <= target <= tried[above]:
+            break
+        code += toward
+        if code not in tried:
+            run(code)
+        if (tried[code] < target) != (toward == 1):
+            break
+
+    best = best_code(tried, target)
+    return TrimResult(
+        code=best,
+        freq_mhz=tried[best],
+        error_pct=abs(signed_error_pct(tried[best], target)),
+        untrimmed_pct=signed_error_pct(tried[NOMINAL_CODE], target),
+        runs=len(tried),
+        tried=tried,
+    )

@@ -78,11 +78,11 @@ def rooted(line, deck):
     return line
 
 
-def deck_lines(title, code, settings, top=TOP, osc_deck=OSC_DECK, temp=None, vdd=None):
+def deck_lines(title, code, settings, top=TOP, osc_deck=OSC_DECK, temp=None, vdd=None, parameters=None):
     """The osc bench on whirl_top at one code, with the listed cells from the signoff netlist.
 
     A temperature or supply other than the corner's follows the header, whose own .temp and
-    .param vdd it overrides.
+    .param vdd it overrides. Other parameters of the deck (whirl_vco's vctrl) follow the code.
     """
     top_lines = [line for line in until_end(lines_of(top)) if not INCLUDE.match(line)]
     osc = [rooted(line, osc_deck) for line in until_end(lines_of(osc_deck)[1:]) if not CELL_INCLUDE.match(line)]
@@ -103,6 +103,7 @@ def deck_lines(title, code, settings, top=TOP, osc_deck=OSC_DECK, temp=None, vdd
         *top_lines,
         *osc,
         f".param code={code}",
+        *(f".param {name}={value:g}" for name, value in (parameters or {}).items()),
         ".end",
     ]
 
@@ -116,10 +117,17 @@ def frequency(name, kept_name, title, code, settings, top=TOP, osc_deck=OSC_DECK
 
     The deck is name.sp and its waveform is kept as kept_name. temp and vdd default to the corner's.
     """
+    return figures(name, kept_name, title, code, settings, top, osc_deck, temp, vdd).freq_mhz
+
+
+def figures(name, kept_name, title, code, settings, top=TOP, osc_deck=OSC_DECK, temp=None, vdd=None, parameters=None):
+    """Run the whole IP at one code in SIGNOFF_DIR and return its clock figures."""
     folder = Path(settings["SIGNOFF_DIR"])
     waveform = folder / post.OSC_FILE
     kept = folder / kept_name
     where = f"code {code}"
+    if parameters:
+        where += "".join(f", {name} {value:g}" for name, value in parameters.items())
     if temp is not None or vdd is not None:
         where += f" at {supply_of(settings, vdd):g} V and {temp_of(settings, temp):g} C"
 
@@ -128,7 +136,7 @@ def frequency(name, kept_name, title, code, settings, top=TOP, osc_deck=OSC_DECK
     kept.unlink(missing_ok=True)
 
     try:
-        text = spice.run(folder, name, deck_lines(title, code, settings, top, osc_deck, temp, vdd))
+        text = spice.run(folder, name, deck_lines(title, code, settings, top, osc_deck, temp, vdd, parameters))
     except spice.SpiceError as error:
         raise WholeError(f"{where}: {error}") from None
 
@@ -149,7 +157,7 @@ def frequency(name, kept_name, title, code, settings, top=TOP, osc_deck=OSC_DECK
     if abs(final - target) > SUPPLY_TOLERANCE:
         owner = "the corner's" if vdd is None else "the asked"
         raise WholeError(f"{where}: the supply ends at {final:.4g} V, not at {owner} {target:g} V")
-    return clock_figures(columns, post.CLOCK, post.SUPPLY, post.CURRENT, post.TIME).freq_mhz
+    return clock_figures(columns, post.CLOCK, post.SUPPLY, post.CURRENT, post.TIME)
 
 
 def supply_of(settings, vdd):

@@ -79,42 +79,41 @@ only). The minimum and maximum are over the five corners, and the corner that gi
 is in brackets. Rows that the specification sets at tt alone have one figure. The wiring
 between the blocks is not in this run, since whirl_top's schematic joins the extracted
 blocks with ideal wires. `signoff run signoff/top.toml` simulates the whole IP extracted
-with that wiring, and gives 10.342 MHz at code 8 and tt.
+with that wiring, and the README gives its frequency at code 8 and tt.
 
+<!-- table results, written by doc/figures.py from build/signoff -->
 | row | specification | minimum | typical (tt) | maximum | status |
 |---|---|---|---|---|---|
-| frequency at code 8 (MHz) | 10.13 to 10.75 at tt | | 10.364 | | met |
-| supply spread at -40 C (%) | at most 2 | 0.79 (ss) | 0.92 | 1.08 (ff) | met |
-| supply spread at 125 C (%) | at most 2 | 0.86 (ss) | 0.94 | 1.17 (ff) | met |
-| temperature spread (%) | at most 20 | 2.61 (ff) | 3.31 | 4.03 (ss) | met |
-| temperature spread, stretch (%) | at most 8 | 2.61 (ff) | 3.31 | 4.03 (ss) | met |
-| temperature spread at code 0 (%) | at most 8, project row | 5.35 (ff) | 6.46 | 7.33 (sf) | met |
-| temperature spread at code 15 (%) | at most 8, project row | 3.53 (ss) | 4.84 | 6.74 (ff) | met |
-| error after trim at 1.8 V, 27 C (%) | at most 2 | 0.42 (fs) | 0.73 | 1.66 (ss) | met |
-| frequency sigma over mean, 30 samples | at most 0.01 at tt | | 0.0034 | | met |
-| duty cycle (%) | 45 to 55 | 49.77 (ss) | 50.08 | 50.80 (ff) | met |
-| duty cycle over 30 samples at tt (%) | 45 to 55, project row | 48.75 | | 51.95 | met |
-| supply power (uW) | at most 350 at tt | | 299.1 | | met |
-| frequency at 125 C, code 8, 1.8 V (MHz) | 10.13 to 10.75 at tt, project row | | 10.391 | | met |
-| output swing (% of vdd) | at least 90 | 101.85 (tt) | 101.85 | 102.65 (ss) | met |
-| loop phase margin, code 0 (deg) | at least 45 | 61.9 (ss) | 65.9 | 73.1 (ff) | met |
-| loop phase margin, code 8 (deg) | at least 45 | 68.9 (ss) | 72.8 | 80.2 (ff) | met |
-| loop phase margin, code 15 (deg) | at least 45 | 74.8 (ss) | 79.0 | 87.0 (ff) | met |
-| bias start-up ratio, 1 us and 1 ms ramps | 0.95 to 1.05 | 0.9997 (ss) | 1.000 | 1.000 (ff) | met |
-| model against the circuit (%) | at most 2 | 0.06 (ss) | 0.12 | 0.20 (ff) | met |
-| model at -40 and 125 C and codes 0 and 15, worst (%) | at most 2, project row | 0.17 (ss) | 0.24 | 0.44 (ff) | met |
-
-Against the run with only the core drawn, the largest changes are the error after trim at
-ss (1.36 to 1.66 %, code 13 both times) and the supply spread at ff and 125 C (1.13 to
-1.17 %). Both rows keep their margin. The temperature spread at ss and sf fell from 4.32
-and 4.36 % to 4.03 and 4.02 %, the worst phase margin rose from 60.5 to 61.9 degrees, and
-the frequency sigma fell from 0.45 to 0.34 %.
+| frequency at code 8 (MHz) | 10.13 to 10.75 at tt |  | 10.361 |  | met |
+| supply spread at -40 C (%) | at most 2 | 0.79 (ss) | 0.91 | 1.07 (ff) | met |
+| supply spread at 125 C (%) | at most 2 | 0.84 (ss) | 1.01 | 1.18 (ff) | met |
+| temperature spread (%) | at most 20 | 2.60 (ff) | 3.29 | 4.04 (sf) | met |
+| temperature spread, stretch (%) | at most 8 | 2.60 (ff) | 3.29 | 4.04 (sf) | met |
+| temperature spread at code 0 (%) | at most 8, project row | 5.36 (ff) | 6.46 | 7.33 (sf) | met |
+| temperature spread at code 15 (%) | at most 8, project row | 3.53 (ss) | 4.83 | 6.74 (ff) | met |
+| error after trim at 1.8 V, 27 C (%) | at most 2 | 0.42 (fs) | 0.75 | 1.67 (ss) | met |
+| frequency sigma over mean, 30 samples | at most 0.01 at tt |  | 0.0038 |  | met |
+| duty cycle (%) | 45 to 55 | 49.78 (ss) | 50.18 | 50.79 (ff) | met |
+| duty cycle over 30 samples at tt (%) | 45 to 55, project row | 49.09 |  | 51.69 | met |
+| supply power (uW) | at most 350 at tt |  | 299.1 |  | met |
+| frequency at 125 C, code 8, 1.8 V (MHz) | 10.13 to 10.75 at tt, project row |  | 10.387 |  | met |
+| output swing (% of vdd) | at least 90 | 101.83 (fs) | 101.91 | 102.58 (ss) | met |
+| loop phase margin, code 0 (deg) | at least 45 | 60.0 (ss) | 64.0 | 71.2 (ff) | met |
+| loop phase margin, code 8 (deg) | at least 45 | 67.5 (ss) | 71.4 | 78.8 (ff) | met |
+| loop phase margin, code 15 (deg) | at least 45 | 73.8 (ss) | 78.1 | 86.2 (ff) | met |
+| bias start-up ratio, 1 us ramp | 0.95 to 1.05 | 0.9997 (ss) | 1.0000 | 1.0000 (ff) | met |
+| bias start-up ratio, 1 ms ramp | 0.95 to 1.05 | 0.9997 (ss) | 1.0000 | 1.0000 (ff) | met |
+| model against the circuit (%) | at most 2 | 0.06 (ss) | 0.15 | 0.21 (ff) | met |
+| model at -40 and 125 C and codes 0 and 15, worst (%) | at most 2, project row | 0.19 (ss) | 0.26 | 0.44 (ff) | met |
+| shortest period after start-up over settled | at least 0.9, project row | 0.9998 (ff) | 0.9998 | 0.9999 (ss) | met |
+<!-- end of table -->
 
 Before compensation, in the full run of that design with the core alone extracted, the same
 rows read 12.85 to 13.14 % for the temperature spread, 275.7 uW at tt, 66.1 degrees for the
 worst phase margin and 0.31 % for the frequency sigma. A planted fault (`tests/faults/ring_compensation_open.patch`) leaves out the via that joins
-each ring load's compensating device to its node, and the clock then runs at 9.82 MHz at tt
-and 125 C, which the project row freq_hot catches (the faults check of the same run). In
+each ring load's compensating device to its node, and the clock then runs below the
+window of freq_hot at tt and 125 C, which that project row catches (the faults check of
+the same run gives the figure). In
 the full run that first had the compensation, also with the core alone extracted, it added
 22.5 uW at tt (298.2 against 275.7 uW). whirl_tempco draws 4.9 uA of it (a one-off operating
 point of the schematic replica loop at tt, whose deck is not kept), and the rest is the tail current that the devices' share of
@@ -127,22 +126,28 @@ The same run gives these figures of the osc and trim benches at each corner. The
 specification holds frequency and power at tt only, and the trim takes up the other
 corners.
 
+<!-- table corners, written by doc/figures.py from build/signoff -->
 | corner | frequency at code 8 (MHz) | power (uW) | untrimmed (%) | trim code |
 |---|---|---|---|---|
-| tt | 10.364 | 299.1 | -0.73 | 8 |
-| ss | 8.327 | 216.0 | -22.20 | 13 |
-| ff | 13.993 | 450.7 | +31.47 | 1 |
-| sf | 10.339 | 297.9 | -0.97 | 8 |
-| fs | 10.396 | 300.5 | -0.42 | 8 |
+| tt | 10.361 | 299.1 | -0.75 | 8 |
+| ss | 8.327 | 216.0 | -22.19 | 13 |
+| ff | 13.993 | 450.5 | +31.46 | 1 |
+| sf | 10.338 | 297.9 | -0.98 | 8 |
+| fs | 10.396 | 300.4 | -0.42 | 8 |
+<!-- end of table -->
 
-The osc bench limits its time step to 1 ns. The wake bench below, at 0.2 ns, settles at
-10.391 MHz at tt, so the osc bench reads the clock about 0.26 % slow.
+The osc bench limits its time step to 1 ns, and the wake bench, at 0.2 ns, reads the clock
+a little faster (its frequency at each corner is in the wake run's post log).
 
 ## Curves
 
 `make datasheet` draws these plots with `doc/datasheet.py` from the run above, from the
 model benches of `make residual` and from the benches of `sizing/datasheet.toml`. All come
-from the five blocks extracted.
+from the five blocks extracted. The supply, mismatch and step plots come from the current
+design. The temperature and trim plots were drawn from the full run before whirl_tempco
+gained its start-up hold, which moved the frequency at code 8 by at most 0.03 % at any
+corner, and have not been redrawn, since their dashed curves and model lines need the
+runs of `sizing/datasheet.toml temp_off` and `make residual` again.
 
 ![Frequency against supply at code 8, both temperature ends, five corners](datasheet_supply.png)
 
@@ -173,15 +178,17 @@ and ff with them low.
 ## Start-up and supply step
 
 These come from `signoff sim sizing/datasheet.toml wake step --corner tt -j 2 --out build/datasheet`,
-at code 8 with the five blocks extracted.
+at code 8 with the five blocks extracted. The row wake_first_period of `signoff/whirl.toml`
+holds the shortest period at every corner.
 
 | figure | tt |
 |---|---|
-| start-up time after a 0.5 us supply ramp, to the first period that stays within 1 % (us) | 0.43 |
-| largest period change after a 100 mV step up (%) | -5.06 |
+| start-up time after a 0.5 us supply ramp, to the first period that stays within 1 % (us) | 0.47 |
+| shortest period from the first whole one after the first rising edge, over the settled period | 0.9998 |
+| largest period change after a 100 mV step up (%) | -3.50 |
 | periods until within 0.5 % after the step up | 2 |
 | steady period shift after the step up (%) | -0.24 |
-| largest period change after the step back down (%) | +4.61 |
+| largest period change after the step back down (%) | +4.75 |
 | periods until within 0.5 % after the step down | 2 |
 | steady period shift after the step down (%) | +0.24 |
 

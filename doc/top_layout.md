@@ -49,7 +49,7 @@ out). The block files keep them for their own checks.
 | whirl_bias | 18.4 x 41.45 | The three PMOS units of 16/4 are one diffusion of 8 um fingers, dummy, source1, source2, diode_p, diode_p, source2, source1, dummy, so the three share one centroid. The reference and the two degenerated units are one row, dummy, degenerated1, reference, degenerated2, dummy. The resistor is four strips of 0.69 x 17.82 um between two dummy strips on vss. The start-up devices sit above the resistor on their own p-tap. |
 | whirl_opamp | 23.9 x 38.45 | The 22 x 22 um Miller MIM sits at the bottom, its top plate reaching met4 through six via3. The nulling resistor is one strip of 0.69 x 20 um under the plate's margin. The six PMOS of 16/0.2 are one row in one n-well, each four fingers of 4 um, with the drive units outermost and the mirror in AABBBBAA between them and a dummy at each end. The input pair is ABBA with two 1 um fingers a side and a dummy at each end. The tail and both sinks share one diffusion between two dummies. |
 | whirl_conv | 26.24 x 41.15 | Mirrored about its vertical centre line, p side left. The two 12 x 12 um coupling MIMs sit side by side over one array of 42 strips of 0.35 um, the two return resistors of ten strips each matching across the axis, the bias divider's fourteen and six strips in the same array and a dummy strip at each end. The followers sit in the middle under inp and inn, the comparator pair is AABBBBAA in four fingers of 4 um a side with a dummy at each end, and the four 3/1.5 PMOS are one mirrored row with dummies on vdd. |
-| whirl_tempco | 11.6 x 47.4 | Ten identical strips of 0.35 x 42.21 um, nine in series for xtop and one for xbottom in the middle of the array, so the heads keep the ratio at 0.9 exactly, with a dummy strip at each end. The PMOS diode is one finger of 8 um (the note "Temperature spread with the diode of whirl_tempco in two fingers" says why), in a column beside the divider with the sink under it. |
+| whirl_tempco | 11.6 x 47.4 | Ten identical strips of 0.35 x 42.21 um, nine in series for xtop and one for xbottom in the middle of the array, so the heads keep the ratio at 0.9 exactly, with a dummy strip at each end. The PMOS diode is one finger of 8 um (the note "Temperature spread with the diode of whirl_tempco in two fingers" says why), in a column beside the divider with the sink under it and the start-up hold of 2/1 um above it, in the diode's well. |
 | whirl_core | 95.2 x 212.4 | The document "Layout of whirl_core". |
 
 Each long res_high_po resistor is drawn as straight strips, and the schematic writes each

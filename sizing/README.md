@@ -200,3 +200,15 @@ python3 sizing/jitter_plot.py build/run/tt --lower 10.44e6 --upper 1.03936e9 --t
 ```
 
 One seed took about 5 minutes with three seeds running side by side. `jitter_plot.py` draws `doc/jitter_density.png` from the folder of a `python -m whirl.jitter` run.
+
+## Mismatch record and shares of the gate line
+
+`mismatch.toml` includes `signoff/whirl.toml` and adds the project row that holds the clock's sigma under mismatch to 0.5 % of the mean at ss and ff. `make mismatch` runs it on the extracted blocks and `mismatch_record.py` writes `doc/frequency_mismatch.md` from that run.
+
+`mismatch_shares.py` splits the spread of the compensation's gate line `vcomp` between groups of devices. It takes the operating point of the schematic IP at one corner for a number of seeds, with the same model lines and option line as a signoff run and `MC_MM_SWITCH` set. The first pass keeps every device's mismatch. Each further pass keeps only one group's, by giving every other fet and res_high_po strip `mult=1e12`, which divides its draw by 10^6 and changes nothing else in the kit's models. The sigma of `vcomp` becomes a share of the clock's sigma through the slope of two transients of the whole IP whose core sees the line 5 mV apart. Capacitors keep their mismatch, which does not reach an operating point.
+
+```
+python3 sizing/mismatch_shares.py --corner ff --samples 100
+```
+
+It runs three ngspice processes side by side, each on one thread, and keeps its decks and logs in `build/mismatch_shares/`.
