@@ -32,11 +32,14 @@ test: $(VENV)/ready
 
 # Every configuration is run whole, so one that fails does not hide the next. They run side
 # by side, each into its own log with its time, and the logs are printed when all are done.
+# whirl.toml is the longest and its last rows run few processes, so the others run at a
+# lower priority and fill its gaps instead of slowing it.
 signoff: $(VENV)/ready layout
 	@mkdir -p build/logs; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( start=$$(date +%s); signoff run $$config; code=$$?; \
+	  priority=10; [ $$name = whirl ] && priority=0; \
+	  ( start=$$(date +%s); nice -n $$priority signoff run $$config; code=$$?; \
 	    echo "$$config took $$(( $$(date +%s) - start )) s"; exit $$code ) > build/logs/$$name.log 2>&1 & \
 	  echo $$! > build/logs/$$name.pid; \
 	done; \
