@@ -199,10 +199,17 @@ command. It runs the pytest cases, draws every block and whirl_top, then runs `s
 on every configuration in `signoff/` side by side (`whirl.toml` for the locked rows,
 `top.toml` for whirl_top, `vco.toml` for whirl_vco, and `bias.toml`, `opamp.toml`,
 `conv.toml`, `tempco.toml` and `core.toml` for the blocks), prints each run's report and
-time from `build/logs/`, checks the README's result tables against the runs, and prints
+time from `build/logs/`, checks the result tables of the README and the datasheet against
+the runs, and prints
 `signoff/pending`. The first target that runs Python makes the environment in `.venv` from
 `requirements.txt`, and the Makefile puts it first on PATH, so signoff's post lines and
-command benches use it too.
+command benches use it too. A full `.ci/run` took 21.6 minutes on 8 cores, from a clean clone
+with an empty HOME and a bare environment. Its configurations ran side by side, the others
+at a lower priority than `whirl.toml`, and took, by their logs, 1264 s for `vco.toml`,
+1074 s for `whirl.toml`, 1058 s for `tempco.toml`, 612 s for `top.toml`, 467 s for
+`core.toml`, 414 s for `conv.toml`, 116 s for `opamp.toml` and 81 s for `bias.toml`. The
+configurations at the lower priority wait for the cores that whirl.toml leaves, so their
+times say more of the order than of their own cost.
 
 `make layout` writes every block and whirl_top to `build/gds/` and the LEF to
 `build/lef/`, and `make plot` draws `doc/whirl_top.png` and `doc/whirl_core.png`.
