@@ -30,7 +30,7 @@ xbottom vcomp diode vss sky130_fd_pr__res_high_po w=0.35 l=42.21 $ about 43 kOhm
 * start-up hold
 * Until the replica loop takes hold, rep sits far below vdd and vtail near the top, and the
 * sink pulled the line low. Every compensating device then ran full on, and at ff the first
-* periods were a third of the settled one. This device holds the line at vdd until rep comes
+* periods were about a quarter of the settled one. This device holds the line at vdd until rep comes
 * within a threshold of vdd, so the clock starts slow. Settled, its VSG is the 0.4 V of vref.
 xhold vcomp rep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.66 as=0.66 pd=4.66 ps=4.66 $ L = 1 um for a threshold well above 0.4 V
 

@@ -40,7 +40,7 @@ xtune3a out vtune stack3_upper vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12
 xtune3b stack3_upper vtune stack3_lower vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtune3c stack3_lower vtune vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* estimated wire loads, from the drawn whirl_core's taps and nodes, taps 1.4 times longer
+* estimated wire loads, from the drawn whirl_core's taps and nodes, taps 1.34 times longer
 cwire_out out vss 26f
 cwire_mid mid vss 25f
 cwire_tap0 tap0 vss 25f

@@ -34,18 +34,35 @@ def best_code(tried, target=TARGET_MHZ):
     return min(tried, key=lambda code: (abs(tried[code] - target) / target, abs(code - NOMINAL_CODE), code))
 
 
+def runner(frequency_of, tried):
+    """A run of one code that records its frequency in tried, and refuses one that is not a frequency."""
+    def run(code):
+        freq = float(frequency_of(code))
+        if not math.isfinite(freq) or freq <= 0:
+            raise TrimError(f"code {code} gave a frequency of {freq} MHz")
+        tried[code] = freq
+    return run
+
+
+def result(tried, target=TARGET_MHZ):
+    best = best_code(tried, target)
+    return TrimResult(
+        code=best,
+        freq_mhz=tried[best],
+        error_pct=abs(signed_error_pct(tried[best], target)),
+        untrimmed_pct=signed_error_pct(tried[NOMINAL_CODE], target),
+        runs=len(tried),
+        tried=tried,
+    )
+
+
 def search(frequency_of, target=TARGET_MHZ):
     """Bisect the code from the nominal one, then try the untried neighbours of the best code.
 
     frequency_of(code) returns the clock frequency in MHz, which rises with the code.
     """
     tried = {}
-
-    def run(code):
-        freq = float(frequency_of(code))
-        if not math.isfinite(freq) or freq <= 0:
-            raise TrimError(f"code {code} gave a frequency of {freq} MHz")
-        tried[code] = freq
+    run = runner(frequency_of, tried)
 
     # Bisection over the four bits
     code, step = NOMINAL_CODE, NOMINAL_CODE // 2
@@ -65,15 +82,7 @@ def search(frequency_of, target=TARGET_MHZ):
             break
         run(untried[0])
 
-    best = best_code(tried, target)
-    return TrimResult(
-        code=best,
-        freq_mhz=tried[best],
-        error_pct=abs(signed_error_pct(tried[best], target)),
-        untrimmed_pct=signed_error_pct(tried[NOMINAL_CODE], target),
-        runs=len(tried),
-        tried=tried,
-    )
+    return result(tried, target)
 
 
 def walk(frequency_of, step_pct, target=TARGET_MHZ):
@@ -85,16 +94,11 @@ def walk(frequency_of, step_pct, target=TARGET_MHZ):
     with the code.
     """
     tried = {}
-
-    def run(code):
-        freq = float(frequency_of(code))
-        if not math.isfinite(freq) or freq <= 0:
-            raise TrimError(f"code {code} gave a frequency of {freq} MHz")
-        tried[code] = freq
-        return freq
+    run = runner(frequency_of, tried)
 
     # Prediction from the nominal code
-    nominal = run(NOMINAL_CODE)
+    run(NOMINAL_CODE)
+    nominal = tried[NOMINAL_CODE]
     guess = NOMINAL_CODE + round(math.log(target / nominal) / math.log(1 + step_pct / 100))
     code = min(max(guess, CODES[0]), CODES[-1])
     if code not in tried:
@@ -112,12 +116,4 @@ def walk(frequency_of, step_pct, target=TARGET_MHZ):
         if (tried[code] < target) != (toward == 1):
             break
 
-    best = best_code(tried, target)
-    return TrimResult(
-        code=best,
-        freq_mhz=tried[best],
-        error_pct=abs(signed_error_pct(tried[best], target)),
-        untrimmed_pct=signed_error_pct(tried[NOMINAL_CODE], target),
-        runs=len(tried),
-        tried=tried,
-    )
+    return result(tried, target)

@@ -11,8 +11,8 @@ breaks the setup time of logic timed for 10.44 MHz.
 
 ## Cause
 
-Probes of the schematic IP at ff showed the cause. Until the bias starts, near the end of
-the ramp, the op-amp has no sink current and its output vtail sits about 0.4 V below vdd.
+Transient probes of the schematic IP at ff, one-off decks that are not kept, showed the
+cause. Until the bias starts, near the end of the ramp, the op-amp has no sink current and its output vtail sits about 0.4 V below vdd.
 The ring's tails then run far above their current, and rep lies near ground (0.34 V at 0.5
 us). whirl_tempco's sink takes its gate from vtail, so it pulled the diode node down to
 0.60 V and the gate line vcomp to 0.84 V, against 1.03 V and 1.125 V settled. With 1.14 V
@@ -33,7 +33,8 @@ lies more than a threshold below vdd, that is until the loop has taken hold. The
 starts with the devices off, a little slow, and settles from that side. Once settled, rep
 sits at vref, 0.4 V below vdd, so the device has 0.4 V of VSG, far below its threshold (the
 compensating devices of the same length sit just above theirs at 0.86 V at ff), and leaves
-the settled line alone. The frequency at every corner moved by less than 0.01 %.
+the settled line alone. With every block extracted the frequency at code 8 moved by at
+most 0.03 % at any corner (10.364 to 10.361 MHz at tt, `signoff run signoff/whirl.toml`).
 
 On the extracted blocks the shortest period over the settled one now reads 0.9998 at tt,
 0.9999 at ss, 0.9998 at ff, 0.9998 at sf and 0.9998 at fs. The first high phase is still
