@@ -33,7 +33,7 @@ the trim code with no switches of its own.
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V, -40 to 125 C |
 | vss | ground | 0 V |
-| vref | analog input, a gate only | vdd - 0.4 V, from the user |
+| vref | analog input, a gate only | vdd - 0.4 V, from the user. Every figure holds at exactly that drop, fed through 10 kOhm as in the benches. The clock follows the drop vdd - vref, so a drop that moves with supply or temperature adds to those spreads. |
 | trim0 to trim3 | static CMOS inputs | code 8 is nominal, higher codes run faster |
 | clk | CMOS output | one sky130_fd_sc_hd__clkbuf_4 plus 20 fF |
 

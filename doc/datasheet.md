@@ -53,7 +53,7 @@ code 15, tt and 27 C), and the loop holds them over the supply.
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | 0 V |
-| vref | analog input, a gate only | vdd - 0.4 V, from the user |
+| vref | analog input, a gate only | vdd - 0.4 V, from the user. Every figure holds at exactly that drop, fed through 10 kOhm as in the benches. The clock follows the drop vdd - vref, so a drop that moves with supply or temperature adds to those spreads. |
 | trim0 to trim3 | static CMOS inputs | code 8 is nominal, higher codes run faster |
 | clk | CMOS output | one sky130_fd_sc_hd__clkbuf_4 and 20 fF |
 
@@ -63,7 +63,7 @@ code 15, tt and 27 C), and the loop holds them over the supply.
 |---|---|
 | supply | 1.62 to 1.98 V |
 | temperature | -40 to 125 C |
-| reference | vdd - 0.4 V, tracking the supply |
+| reference | exactly vdd - 0.4 V through 10 kOhm, as in the benches, for every figure. The clock follows the drop vdd - vref, so a drop that changes with supply or temperature adds to the supply and temperature spreads. |
 | trim code | 0 to 15, held static while the clock runs |
 | clock load | one clkbuf_4 driving four dfxtp_1 clock pins |
 
@@ -179,7 +179,10 @@ and ff with them low.
 
 These come from `signoff sim sizing/datasheet.toml wake step --corner tt -j 2 --out build/datasheet`,
 at code 8 with the five blocks extracted. The row wake_first_period of `signoff/whirl.toml`
-holds the shortest period at every corner.
+holds the shortest period at every corner. The step bench raises the supply by 100 mV with a
+10 ns edge at 3 us and lowers it the same way at 6 us, so each edge lands at one point of the
+clock period. An edge landing elsewhere in the period can shorten one period after the step
+up, or lengthen one after the step down, by more than the table gives.
 
 | figure | tt |
 |---|---|
